@@ -1,0 +1,1 @@
+"""ATIL limiter and RSSI macro: measurement, trim and bench helpers."""

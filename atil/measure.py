@@ -1,0 +1,198 @@
+"""Waveform measurements for the ATIL benches."""
+
+import numpy as np
+
+F_IF = 2e6
+
+
+class MeasureError(ValueError):
+    """A waveform that cannot give the asked figure."""
+
+
+def load_wrdata(path, names=None):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of column name to array. A missing file, an empty table or a
+    line that does not parse raises MeasureError.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    header = lines[0]
+    try:
+        rows = np.array([[float(x) for x in row] for row in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line: {error}") from error
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the header {header}")
+    table = {name: rows[:, i] for i, name in enumerate(header)}
+    for name in names or []:
+        if name not in table:
+            raise MeasureError(f"{path}: no column {name}")
+    return table
+
+
+def _check_trace(t, y):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
+        raise MeasureError("time and value must be 1-D arrays of one length")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(y)):
+        raise MeasureError("trace holds a value that is not finite")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time is not monotonic")
+    return t, y
+
+
+def _window(t, t_start, t_stop):
+    if t_stop <= t_start:
+        raise MeasureError("empty window")
+    if t_start < t[0] - 1e-15 or t_stop > t[-1] + 1e-15:
+        raise MeasureError(
+            f"window {t_start:g}..{t_stop:g} s outside trace {t[0]:g}..{t[-1]:g} s")
+
+
+def fundamental(t, y, t_start, t_stop, freq=F_IF, points=256):
+    """Amplitude and phase (degrees, sine reference) of the component at freq.
+
+    The window must hold a whole number of periods. The trace is resampled on a
+    uniform grid of `points` per period, so ngspice's variable time step does not
+    bias the sum.
+    """
+    t, y = _check_trace(t, y)
+    _window(t, t_start, t_stop)
+    periods = (t_stop - t_start) * freq
+    whole = round(periods)
+    if whole < 1 or abs(periods - whole) > 1e-6 * max(1.0, periods):
+        raise MeasureError(f"window holds {periods:.4f} periods, not a whole number")
+    count = whole * points
+    grid = t_start + np.arange(count) * (t_stop - t_start) / count
+    samples = np.interp(grid, t, y)
+    angle = 2 * np.pi * freq * grid
+    in_phase = 2.0 / count * np.sum(samples * np.sin(angle))
+    quadrature = 2.0 / count * np.sum(samples * np.cos(angle))
+    amplitude = float(np.hypot(in_phase, quadrature))
+    phase = float(np.degrees(np.arctan2(quadrature, in_phase)))
+    return amplitude, phase
+
+
+def window_mean(t, y, t_start, t_stop):
+    """Time average of y over t_start..t_stop, by the trapezoid rule."""
+    t, y = _check_trace(t, y)
+    _window(t, t_start, t_stop)
+    inside = (t > t_start) & (t < t_stop)
+    tw = np.concatenate(([t_start], t[inside], [t_stop]))
+    yw = np.concatenate(([np.interp(t_start, t, y)], y[inside], [np.interp(t_stop, t, y)]))
+    return float(np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)) / (t_stop - t_start))
+
+
+def crossings(t, y, level=0.0):
+    """Interpolated times where y crosses level, with the sign of each edge."""
+    t, y = _check_trace(t, y)
+    above = y > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    y0, y1 = y[index] - level, y[index + 1] - level
+    times = t[index] + (t[index + 1] - t[index]) * (-y0) / (y1 - y0)
+    return times, np.where(above[index + 1], 1, -1)
+
+
+def duty_cycle(t, y, t_start, periods, freq=F_IF):
+    """Share in percent of each whole period after t_start with y above zero.
+
+    Periods run from rising crossing to rising crossing, so the input's phase
+    does not matter. Returns the list of per-period duties; fewer than
+    `periods` whole periods in the trace raises MeasureError.
+    """
+    t, y = _check_trace(t, y)
+    times, signs = crossings(t, y)
+    keep = times >= t_start
+    times, signs = times[keep], signs[keep]
+    rising = times[signs > 0]
+    if len(rising) < periods + 1:
+        raise MeasureError(f"only {max(len(rising) - 1, 0)} whole periods after {t_start:g} s")
+    duties = []
+    for k in range(periods):
+        start, stop = rising[k], rising[k + 1]
+        span = stop - start
+        if abs(span * freq - 1) > 0.2:
+            raise MeasureError(f"period {k} lasts {span:g} s, not one cycle of {freq:g} Hz")
+        falls = times[(signs < 0) & (times > start) & (times < stop)]
+        if len(falls) != 1:
+            raise MeasureError(f"period {k} has {len(falls)} falling crossings")
+        duties.append(100.0 * (falls[0] - start) / span)
+    return duties
+
+
+def settle_time(t, y, final, tolerance, t_from):
+    """Time after t_from until y enters final +/- tolerance and stays there.
+
+    A trace still outside the band at its end has not settled and raises
+    MeasureError.
+    """
+    t, y = _check_trace(t, y)
+    if tolerance <= 0:
+        raise MeasureError("tolerance must be positive")
+    outside = np.abs(y - final) > tolerance
+    after = t >= t_from
+    if not np.any(after):
+        raise MeasureError(f"trace ends before {t_from:g} s")
+    if outside[-1]:
+        raise MeasureError("trace is outside the band at its end")
+    late = np.nonzero(outside & after)[0]
+    if late.size == 0:
+        return 0.0
+    last = late[-1]
+    # interpolate the entry into the band
+    target = final + np.sign(y[last] - final) * tolerance
+    y0, y1 = y[last], y[last + 1]
+    fraction = 0.0 if y1 == y0 else (target - y0) / (y1 - y0)
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - t_from)
+
+
+def envelope(t, y, t_start, t_stop, freq=F_IF):
+    """Fundamental amplitude over each whole period from t_start to t_stop.
+
+    Returns (period centre times, amplitudes).
+    """
+    count = int(np.floor((t_stop - t_start) * freq + 1e-9))
+    if count < 1:
+        raise MeasureError("window shorter than one period")
+    centres, amplitudes = [], []
+    for k in range(count):
+        start = t_start + k / freq
+        amplitude, _ = fundamental(t, y, start, start + 1 / freq, freq)
+        centres.append(start + 0.5 / freq)
+        amplitudes.append(amplitude)
+    return np.array(centres), np.array(amplitudes)
+
+
+def worst(values, target):
+    """The value farthest from target (either side), with its index."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick from")
+    if any(v is None or not np.isfinite(v) for v in values):
+        raise MeasureError("a value is missing or not finite")
+    index = max(range(len(values)), key=lambda i: abs(values[i] - target))
+    return values[index], index
+
+
+def db20(ratio):
+    if ratio <= 0:
+        raise MeasureError("ratio must be positive for dB")
+    return 20.0 * np.log10(ratio)
+
+
+def phase_spread(phases):
+    """Max minus min of phases in degrees, after unwrapping about the first."""
+    if len(phases) < 2:
+        raise MeasureError("need at least two phases")
+    unwrapped = [phases[0]]
+    for phase in phases[1:]:
+        delta = (phase - unwrapped[0] + 180.0) % 360.0 - 180.0
+        unwrapped.append(unwrapped[0] + delta)
+    return float(max(unwrapped) - min(unwrapped))

@@ -1,0 +1,25 @@
+ATIL output duty cycle at 5 mV
+.include cells/atil_core.spice
+.include cells/atil_rssi.spice
+.include cells/atil_top.spice
+.include benches/lib/source.spice
+.include benches/lib/demod_load.spice
+.include benches/lib/fixture.spice
+.param intcode=32 slpcode=16 phase=0
+
+* 5 mV from the operating point
+* The couplings hold the previous stages' offsets at the operating point, but in
+* steady state they hold the mean of each clipped waveform. Run 45 us, three
+* coupling time constants of the slow corner, before the four measured periods.
+vamp AMP 0 5m
+ven ENS 0 {vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn
+tran 10n 47.5u 45u 10n
+let vout = v(outp) - v(outn)
+wrdata duty.txt vout
+.endc
+.end

@@ -1,0 +1,113 @@
+* ATIL bias generator
+.subckt atil_bias EN IREF NB NR NC VCM FS FSB VDD VSS
+
+* enable buffer
+* l=0.2u on every logic device for low leakage when hot
+xenbn en_b EN VSS VSS sg13_lv_nmos w=0.5u l=0.2u
+xenbp en_b EN VDD VDD sg13_lv_pmos w=1u l=0.2u
+xenin en_i en_b VSS VSS sg13_lv_nmos w=0.5u l=0.2u
+xenip en_i en_b VDD VDD sg13_lv_pmos w=1u l=0.2u
+
+* constant-gm core
+* 10u/1u units keep the 4:1 pair in weak inversion at 10 uA
+xcore1 ng ng VSS VSS sg13_lv_nmos w=10u l=1u
+xcore2a casc ng rb VSS sg13_lv_nmos w=10u l=1u
+xcore2b casc ng rb VSS sg13_lv_nmos w=10u l=1u
+xcore2c casc ng rb VSS sg13_lv_nmos w=10u l=1u
+xcore2d casc ng rb VSS sg13_lv_nmos w=10u l=1u
+* The 4x side is cascoded at the drain voltage of the 1x side. Without it,
+* drain-induced barrier lowering moves the master current by about 45 %/V.
+xcorecas1 cg cg ng VSS sg13_lv_nmos w=10u l=2u
+xcorecas2 cut cg casc VSS sg13_lv_nmos w=10u l=2u
+* series switch, so the off cascode never holds the full supply and leaks
+xcut pg en_i cut VSS sg13_lv_nmos w=2u l=1u
+* l=2u for output resistance, w=8u for headroom at 1.08 V and -40 C
+xmir1 cg pg VDD VDD sg13_lv_pmos w=8u l=2u
+xmir2 pg pg VDD VDD sg13_lv_pmos w=8u l=2u
+* about 5.5 kOhm sets 10 uA at tt and 27 C
+xrb rb VSS VSS rppd w=2u l=42.5u b=0
+xcpg pg VDD cap_cmim w=6u l=6u
+
+* start-up
+* The sense copy (1/4 of the 1x unit) outweighs the 0.1 to 0.2 uA pull-up as soon
+* as the core runs. The pull-up is off in power-down, so the kick never fights the clamps.
+xkickp kick en_b VDD VDD sg13_lv_pmos w=0.15u l=40u
+xsense kick ng VSS VSS sg13_lv_nmos w=2.5u l=1u
+xkick pg kick VSS VSS sg13_lv_nmos w=0.5u l=1u
+xkickoff kick en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+
+* NB reference and VCM reference
+xmir3 vref pg VDD VDD sg13_lv_pmos w=8u l=2u
+* About 26 kOhm lifts the VCM reference 0.26 V above NB. Half of it is rhigh,
+* whose negative tempco cancels half of the PTAT rise of the drop.
+xrvhigh vref vmid VSS rhigh w=0.5u l=4.3u b=0
+xrvpoly vmid NB VSS rppd w=0.5u l=23.5u b=0
+xnb NB NB VSS VSS sg13_lv_nmos w=4u l=2u
+
+* VCM buffer input stage
+* 5 uA tail (half an NB copy), pair in weak inversion
+xtail tail NB VSS VSS sg13_lv_nmos w=2u l=2u
+xina drv vref tail VSS sg13_lv_nmos w=4u l=1u
+xinb mir VCM tail VSS sg13_lv_nmos w=4u l=1u
+xlda drv mir VDD VDD sg13_lv_pmos w=2u l=1u
+xldb mir mir VDD VDD sg13_lv_pmos w=2u l=1u
+
+* VCM buffer output stage
+* The source device can deliver about 100 uA to charge the couplings at wake-up.
+xsrc VCM drv VDD VDD sg13_lv_pmos w=8u l=0.5u
+xsink VCM NB VSS VSS sg13_lv_nmos w=4u l=2u
+* Miller compensation, 0.6 pF with a 5 kOhm zero resistor
+xrz drv zero VSS rppd w=0.5u l=10u b=0
+xcc zero VCM cap_cmim w=20u l=20u
+
+* power-down clamps
+xoffng ng en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xoffcg cg en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xoffpg pg en_i VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xoffnb NB en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xoffdrv drv en_i VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xoffvcm VCM en_b VSS VSS sg13_lv_nmos w=1u l=0.5u
+
+* IREF mirror input
+* About 19 kOhm puts NC far enough above NR that the unit drains sit near 0.25 V.
+xrc IREF nr_in VSS rppd w=0.5u l=38u b=0
+xunit1 unit1 nr_in VSS VSS sg13_lv_nmos w=1u l=2u
+xunit2 unit2 nr_in VSS VSS sg13_lv_nmos w=1u l=2u
+xunit3 unit3 nr_in VSS VSS sg13_lv_nmos w=1u l=2u
+xunit4 unit4 nr_in VSS VSS sg13_lv_nmos w=1u l=2u
+xcas1 nr_in IREF unit1 VSS sg13_lv_nmos w=2u l=0.5u
+xcas2 nr_in IREF unit2 VSS sg13_lv_nmos w=2u l=0.5u
+xcas3 nr_in IREF unit3 VSS sg13_lv_nmos w=2u l=0.5u
+xcas4 nr_in IREF unit4 VSS sg13_lv_nmos w=2u l=0.5u
+
+* NR and NC line switches
+* IREF keeps flowing in power-down, so the lines are cut from the diode
+* stack and pulled low instead of shorting the stack.
+xgrn nr_in en_i NR VSS sg13_lv_nmos w=1u l=0.13u
+xgrp nr_in en_b NR VDD sg13_lv_pmos w=1u l=0.13u
+xgcn IREF en_i NC VSS sg13_lv_nmos w=1u l=0.13u
+xgcp IREF en_b NC VDD sg13_lv_pmos w=1u l=0.13u
+xoffnr NR en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xoffnc NC en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+
+* fast-settle timer
+* 1.1 MOhm and 5 pF trip the gate after about 4 us. The resistor hangs from
+* the buffered EN, so no VDD path through it remains in power-down.
+xrt en_i timer VSS rppd w=0.5u l=2100u b=0
+xct timer VSS cap_cmim w=58u l=58u
+xrearm timer en_b VSS VSS sg13_lv_nmos w=1u l=0.5u
+
+* pulse gate
+xnorp1 norm timer VDD VDD sg13_lv_pmos w=2u l=0.2u
+xnorp2 fsn en_b norm VDD sg13_lv_pmos w=2u l=0.2u
+xnorn1 fsn timer VSS VSS sg13_lv_nmos w=0.5u l=0.2u
+xnorn2 fsn en_b VSS VSS sg13_lv_nmos w=0.5u l=0.2u
+
+* FS and FSB drivers
+* sized for about 24 transmission gates of 10 fF each
+xfsbn FSB fsn VSS VSS sg13_lv_nmos w=1u l=0.2u
+xfsbp FSB fsn VDD VDD sg13_lv_pmos w=2u l=0.2u
+xfsn FS FSB VSS VSS sg13_lv_nmos w=1u l=0.2u
+xfsp FS FSB VDD VDD sg13_lv_pmos w=2u l=0.2u
+
+.ends atil_bias

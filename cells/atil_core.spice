@@ -1,0 +1,68 @@
+* ATIL limiter and rectifier core
+.subckt atil_core INP INN OUTP OUTN ISUM VCM FS FSB NB NR NC VDD VSS
+
+* gain chain
+xs1 INP INN g1p g1n o1p o1n VCM FS FSB NB VDD VSS atil_stage
+xs2 o1p o1n g2p g2n o2p o2n VCM FS FSB NB VDD VSS atil_stage
+xs3 o2p o2n g3p g3n o3p o3n VCM FS FSB NB VDD VSS atil_stage
+xs4 o3p o3n g4p g4n o4p o4n VCM FS FSB NB VDD VSS atil_stage
+xs5 o4p o4n g5p g5n OUTP OUTN VCM FS FSB NB VDD VSS atil_stage
+
+* loss stage beside the chain, feeding rect0
+xloss g1p g1n lp ln NB VDD VSS atil_loss
+
+* rect0 and rect5 couplings, 1 pF into 0.8 MOhm (about 200 kHz)
+xc0p lp r0p cap_cmim w=25.8u l=25.8u
+xc0n ln r0n cap_cmim w=25.8u l=25.8u
+xr0p r0p VCM VSS rhigh w=0.5u l=250u b=0
+xr0n r0n VCM VSS rhigh w=0.5u l=250u b=0
+xc5p OUTP r5p cap_cmim w=25.8u l=25.8u
+xc5n OUTN r5n cap_cmim w=25.8u l=25.8u
+xr5p r5p VCM VSS rhigh w=0.5u l=250u b=0
+xr5n r5n VCM VSS rhigh w=0.5u l=250u b=0
+
+* rectifiers, each on the gate nodes after its stage
+xr0 r0p r0n ISUM NR NC VDD VSS atil_rect
+xr1 g2p g2n ISUM NR NC VDD VSS atil_rect
+xr2 g3p g3n ISUM NR NC VDD VSS atil_rect
+xr3 g4p g4n ISUM NR NC VDD VSS atil_rect
+xr4 g5p g5n ISUM NR NC VDD VSS atil_rect
+xr5 r5p r5n ISUM NR NC VDD VSS atil_rect
+
+* estimated wire load, 0.1 fF per um of planned route (2 fF minimum)
+cwinp INP VSS 2f
+cwinn INN VSS 2f
+cwg1p g1p VSS 3f
+cwg1n g1n VSS 3f
+cwo1p o1p VSS 6f
+cwo1n o1n VSS 6f
+cwo2p o2p VSS 6f
+cwo2n o2n VSS 6f
+cwo3p o3p VSS 6f
+cwo3n o3n VSS 6f
+cwo4p o4p VSS 6f
+cwo4n o4n VSS 6f
+cwg2p g2p VSS 2f
+cwg2n g2n VSS 2f
+cwg3p g3p VSS 2f
+cwg3n g3n VSS 2f
+cwg4p g4p VSS 2f
+cwg4n g4n VSS 2f
+cwg5p g5p VSS 2f
+cwg5n g5n VSS 2f
+cwoutp OUTP VSS 2f
+cwoutn OUTN VSS 2f
+cwlp lp VSS 2f
+cwln ln VSS 2f
+cwr0p r0p VSS 2f
+cwr0n r0n VSS 2f
+cwr5p r5p VSS 2f
+cwr5n r5n VSS 2f
+cwsum ISUM VSS 30f
+cwvcm VCM VSS 30f
+cwfs FS VSS 30f
+cwfsb FSB VSS 30f
+cwnb NB VSS 30f
+cwnr NR VSS 30f
+cwnc NC VSS 30f
+.ends atil_core

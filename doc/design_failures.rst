@@ -1,0 +1,106 @@
+Design failures
+===============
+
+Each failure met while the first cut was designed, with its cause and the fix
+now in the circuit. Figures come from hand runs of the block benches on the
+schematic at the corner named.
+
+Bias cell
+---------
+
+Master current followed the supply
+   The 100 us supply ramp took 1.43 us to settle at tt, because the master
+   current moved about 45% per volt of VDD. The 4x device's drain followed VDD,
+   which moves a weak-inversion current strongly. Both sides of the
+   constant-gm core are now cascoded, with the cascode gate set by a diode
+   stacked on the 1x side, and the current moves about 0.3% per 100 mV.
+
+Cascode gate too low at slow
+   A cascode gate taken from the VCM reference dropped the master current to
+   4.9 uA at slow, because it pushed the 4x devices out of saturation. The
+   stacked diode keeps the 4x drain at the 1x gate voltage at every corner.
+
+Power-down leakage of the cascode stack
+   Power-down current of the bias cell was 207 nA at fast, because the clamp
+   put the whole supply across the off cascode (154 nA at zero gate-source
+   voltage) and the start-up kick device added 13 nA. A series NMOS cut switch
+   under the PMOS mirror, longer cascodes (2 um) and a smaller kick device
+   bring it to 65 nA.
+
+VCM rose with temperature
+   With an all-rppd reference resistor, VCM reached 0.737 V at fast, because
+   the reference drop is PTAT. Half of that resistor is now rhigh, whose
+   negative temperature coefficient cancels half of the rise, and VCM stays
+   within 0.634 to 0.663 V over the three corners.
+
+Start-up sense pull-up too strong
+   The start-up sense pull-up drew about 1 uA and left the kick node at 0.38 V
+   at slow, because the low-threshold PMOS was much stronger than estimated. It
+   is now 0.15 um by 40 um, drawing 0.11 to 0.21 uA, and the kick node stays
+   below 13 mV at every corner.
+
+Fast-settle pulse too long at slow
+   FS lasted 4.96 us at slow against the 5 us budget, from the spread of the
+   timer's rppd and cap_cmim. The timer resistor was shortened from 2200 um to
+   2100 um, which gives 3.95, 4.73 and 3.33 us at tt, slow and fast.
+
+Signal chain
+------------
+
+Stage gain low in place
+   The first stage cut gave 8.4 dB a stage instead of 10 dB. The gate node
+   carried 71 fF of rhigh parasitic besides the pair, which cost 0.9 dB in the
+   coupling divider, and gm/ID in place is 24 /V rather than 27 /V (source near
+   0.4 V, channel-length loading). The load was raised and the coupling moved
+   to 3 pF with 3.2 MOhm of rhigh, which cuts the coupling loss to 0.55 dB.
+
+Negative-conductance load made flatness worse
+   A cross-coupled load, meant to raise gain without raising the limited level,
+   saturates at about half that level and gave 1.20 dB of flatness against
+   1.07 dB without it at tt. It was removed. Note that in weak inversion the
+   ratio of 2 mV times the chain gain to the limited level is about 0.1 times
+   the coupling ratio times gm/ID, near 2.4 at 27 C and 2.0 at 85 C, so the
+   2.5 times target of the plan cannot be met at the hot corner.
+
+rect0 saturation voltage of 38 mV not reachable
+   A 4:1 pair in weak inversion centres near 0.13 to 0.17 V, and degeneration
+   only raises that, because 1/gm is about 24 kOhm at 1.5 uA. rect0 therefore
+   uses the same cell as the others, and the gain of the stage beside the chain
+   (about -0.8 dB instead of -10 dB) places its tap 10 dB below rect1.
+
+Supply moved the rectifier split
+   With the large devices' drains on VDD, drain-induced barrier lowering gave
+   1.9 uA of quiescent current a rectifier instead of 3 uA and moved ISUM by
+   8.8 uA/V of supply. Cascodes gated from the summing node on both sides of
+   each pair fixed it (2.8 uA quiescent, 4.5 uA a tap, +/-0.15 uA over supply).
+
+Time step too small on the bias line
+   Amplitude steps with 1 ns edges stopped ngspice at node NB. The benches use
+   gear integration with reltol 1e-4, and the block benches 10 ns edges.
+
+RSSI amplifier and trims
+------------------------
+
+Series shorting switches unusable
+   A transmission gate of 2 um and 4 um has 47 kOhm of on-resistance at 0.55 V
+   at slow, so switches that short feedback segments do nothing there. The
+   feedback string uses Kelvin taps, so no switch resistance enters the
+   transimpedance.
+
+Phase margin low at the low output level
+   The amplifier gave 47 degrees with its output near 0.25 V, because the
+   40 uA output stage kept only 23 uA once the feedback current was taken. A
+   10 uA input tail and a 50 uA output sink give 68.7 degrees at tt.
+
+Ripple against settling
+   With two taps of rectified sine, poles near 300 kHz left 2.5 mV of 4 MHz
+   ripple, and poles at 260 kHz made slow settling 3.49 us against 3.5 us.
+   The poles stay at 300 kHz. The ripple figure of the block bench is taken
+   with one tap rectifying and one saturated, and with the whole 9 uA as a
+   rectified sine it is 2.1 to 2.5 mV at tt.
+
+Decoded Kelvin string too slow to simulate
+   The first feedback network decoded 5 bits into 32 Kelvin tap pairs with
+   about 400 transistors, which made every transient of the whole macro four
+   times slower (gain bench at tt: 25 s with it, 6 s with a plain resistor in
+   its place).

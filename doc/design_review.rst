@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+specification, the locked limits and the plan, and again later from the plan
+alone. Each finding below names the failing case, its severity, the fix carried
+by the design and the bench or test that covers it. A bench named here runs in
+``signoff run signoff/atil.toml`` unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A limited level of 0.5 V leaves the output fundamental 1.7 to 2.9 dB
+       lower at 2 mV than at 300 mV, against 1.5 dB.
+     - high
+     - Pairs in weak inversion, a limited level near 0.2 V, and a chain gain
+       that puts 2 mV at least 2.5 times above the limited level.
+     - ``limiter`` bench at every corner (it prints the level at each input);
+       ``stage`` block bench (gain, limited level, gm/ID).
+   * - R2
+     - Taps at -10, +10 ... +50 dB leave a 20 dB hole between rect0 and rect1,
+       so the trimmed error reaches 1.4 to 3.9 dB.
+     - high
+     - rect0 has a saturation voltage 10 dB below the others and acts as a
+       0 dB tap.
+     - ``rssi_transfer`` block bench (tap currents and spacing from 0.3 mV to
+       1 V); ``rssi_trim`` bench.
+   * - R3
+     - A clamp released at a signal peak stores the live input, and at slow
+       with 100 mV the output is within 1 dB only at 10.3 us.
+     - high
+     - A switched resistor in parallel with each coupling bias resistor in
+       place of a clamp, held by the fast-settle pulse.
+     - ``wake`` bench, EN stepped over four phases of the input at 2 mV and
+       100 mV, at every corner.
+   * - R4
+     - At fast with EN low, a start-up branch that sees the forced zero-current
+       state injects about 2 uA into the power-down clamp.
+     - high
+     - The start-up branch is enabled only while EN is high.
+     - ``supply`` bench (power-down current at fast); ``startup`` bench from EN
+       rising after a long power-down.
+   * - R5
+     - At fast, rhigh 25% low and 13% lower at 85 C with cap_cmim 10% low put
+       the coupling corner at 59 kHz and the phase change at 6.7 to 7.7 degrees.
+     - medium
+     - Coupling corner below 30 kHz at every corner.
+     - ``limiter`` bench phase at fast and slow.
+   * - R6
+     - Rectifier tails on nodes that follow VDD move the intercept by 0.55 to
+       1.1 dB between 1.2 V and 1.08 V.
+     - medium
+     - Rectifier inputs after the couplings with a common mode referred to
+       VSS, cascoded tails, and an intercept DAC from the same reference.
+     - ``isum`` block bench at 1.08, 1.2 and 1.32 V; ``rssi_trim`` at both
+       supplies.
+   * - R7
+     - 2.7% slope steps and a one-pass solve miss by up to 1 dB.
+     - medium
+     - 5-bit slope trim of about 1.35%, intercept solved after the slope code
+       is set, then checked once.
+     - ``tests/test_trim.py`` on a synthetic RSSI at slope errors of +/-15%;
+       ``rssi_trim`` bench at slow and fast.
+   * - R8
+     - About 130 runs take 25 to 43 minutes on 2 cores before planted faults.
+     - low
+     - One continuous sweep for each rssi_trim point, planted faults on short
+       benches.
+     - The whole sign-off run's time, recorded in the README.
+   * - S1
+     - The duty bench measured 1 to 3 us after the operating point, while the
+       couplings still held the previous stages' offsets. In steady state
+       they hold the mean of each clipped waveform, which moves the crossings
+       (about 55% with 15 mV offsets in stages 3 to 5), so the bench read
+       about 52% where the macro gives 55%.
+     - high
+     - The ``duty`` bench keeps 5 mV on for 45 us, three coupling time
+       constants of the slow corner, before it measures four periods.
+     - ``duty`` bench, 30 mismatch samples at every corner.

@@ -1,0 +1,90 @@
+"""Tests of the two-point RSSI trim on a synthetic RSSI."""
+
+import numpy as np
+import pytest
+
+from atil import trim
+from atil.trim import TrimLaw, TrimError
+
+LAW = TrimLaw()
+
+
+def synthetic(slope_error, intercept_error_v, law=LAW):
+    """An RSSI with a known slope error, intercept error and trim law.
+
+    Returns a reader for run_trim and a function of (vin, codes) for sweeps.
+    Slope errors and the slope code both pivot about 0.7 V, the summing node,
+    because the summed current crosses zero there.
+    """
+    def rssi(vin, slope_code, intercept_code):
+        gain = law.gain(slope_code) / law.gain(law.slope_mid)
+        raw = 0.7 + (trim.ideal_rssi(vin) - 0.7) * (1 + slope_error) + intercept_error_v
+        offset = law.intercept_step * (intercept_code - law.intercept_mid)
+        return 0.7 + gain * (raw - 0.7 + offset)
+
+    def read(slope_code, intercept_code):
+        return (rssi(trim.LOW_INPUT, slope_code, intercept_code),
+                rssi(trim.HIGH_INPUT, slope_code, intercept_code))
+
+    return read, rssi
+
+
+@pytest.mark.parametrize("slope_error", [-0.15, -0.05, 0.0, 0.05, 0.15])
+@pytest.mark.parametrize("intercept_error", [-0.04, 0.0, 0.03])
+def test_trim_recovers_line(slope_error, intercept_error):
+    read, rssi = synthetic(slope_error, intercept_error)
+    result = trim.run_trim(read, LAW, log=lambda _: None)
+    vin = np.logspace(0, 2, 9) * 1e-3
+    swept = rssi(vin, result.slope_code, result.intercept_code)
+    # half a slope step over 20 dB and half an intercept step
+    assert trim.error_db(vin, swept) < 0.35
+    assert abs(result.pivot_error_db) < 0.15
+
+
+def test_slope_code_direction():
+    read, _ = synthetic(-0.15, 0.0)
+    low_slope = trim.run_trim(read, LAW, log=lambda _: None).slope_code
+    read, _ = synthetic(0.15, 0.0)
+    high_slope = trim.run_trim(read, LAW, log=lambda _: None).slope_code
+    # a steep raw slope needs less transimpedance
+    assert low_slope > LAW.slope_mid > high_slope
+    assert low_slope == pytest.approx(16 + (1 / 0.85 - 1) / 0.0135, abs=1)
+
+
+def test_intercept_code_direction():
+    read, _ = synthetic(0.0, +0.02)
+    high = trim.run_trim(read, LAW, log=lambda _: None).intercept_code
+    read, _ = synthetic(0.0, -0.02)
+    low = trim.run_trim(read, LAW, log=lambda _: None).intercept_code
+    # RSSI 20 mV high and a step of -2 mV a code: ten codes up
+    assert high == 42
+    assert low == 22
+
+
+def test_untrimmed_error_is_large():
+    read, rssi = synthetic(0.15, 0.02)
+    vin = np.logspace(0, 2, 9) * 1e-3
+    assert trim.error_db(vin, rssi(vin, LAW.slope_mid, LAW.intercept_mid)) > 2.0
+
+
+def test_error_db_known():
+    vin = np.array([1e-3, 10e-3, 100e-3])
+    rssi = trim.ideal_rssi(vin) + np.array([0.0, 0.012, -0.024])
+    assert trim.error_db(vin, rssi) == pytest.approx(2.0)
+    assert trim.error_db(vin[::-1], rssi[::-1]) == pytest.approx(2.0)
+
+
+def test_ideal_line():
+    assert trim.ideal_rssi(1e-3) == pytest.approx(0.25)
+    assert trim.ideal_rssi(100e-3) == pytest.approx(0.73)
+
+
+def test_bad_readings_fail():
+    with pytest.raises(TrimError):
+        trim.run_trim(lambda s, i: (0.5, 0.4), LAW, log=lambda _: None)
+    with pytest.raises(TrimError):
+        trim.run_trim(lambda s, i: (float("nan"), 0.4), LAW, log=lambda _: None)
+    with pytest.raises(TrimError):
+        trim.error_db([1e-3, 2e-3], [0.25])
+    with pytest.raises(TrimError):
+        trim.ideal_rssi(0.0)
