@@ -60,7 +60,7 @@ def plot(table, folder):
     figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     axes[0].plot(t, table["vout"], linewidth=0.6)
     axes[0].set_ylabel("OUTP - OUTN (V)")
-    axes[0].set_title("ATIL at tt, 27 C, 1.2 V (schematic): 1, 10 and 100 mV input")
+    axes[0].set_title("ATIL at tt, 27 C, 1.2 V, mid trim codes (schematic): 1, 10 and 100 mV")
     axes[1].plot(t, table["v(rssi)"], linewidth=0.8)
     axes[1].set_ylabel("RSSI (V)")
     axes[1].set_xlabel("time (us), EN rises at 0.5 us")

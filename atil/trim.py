@@ -97,28 +97,59 @@ def choose_intercept_code(pivot_error, slope_code, law):
     return int(min(max(code, 0), law.intercept_max))
 
 
+def _slope(low, high):
+    return (high - low) / (input_db(HIGH_INPUT) - input_db(LOW_INPUT))
+
+
+def refine_slope_code(first, second, law):
+    """Secant step from two (code, slope) readings onto 12 mV/dB.
+
+    The slope code scales more than the nominal law says (the summing node
+    moves with the code, and the offset source's output resistance moves with
+    it), so the second reading corrects the first choice.
+    """
+    (code_a, slope_a), (code_b, slope_b) = first, second
+    if code_a == code_b or slope_a == slope_b:
+        return code_b
+    per_code = (slope_b - slope_a) / (code_b - code_a)
+    code = code_a + (SLOPE_V_PER_DB - slope_a) / per_code
+    return int(min(max(round(code), 0), law.slope_max))
+
+
 def run_trim(read, law=TrimLaw(), log=print):
     """Set both codes from readings at 3 mV and 100 mV.
 
     read(slope_code, intercept_code) returns the RSSI at 3 mV and at 100 mV.
-    The slope code is set from a first reading at mid codes, the intercept code
-    from a second reading at the new slope code (the slope code scales the
-    intercept step and the offset), and a third reading checks the result.
+    The slope code is chosen from a reading at mid codes by the nominal law and
+    corrected once from a reading at that code. The intercept code is then set
+    from a reading at the final slope code (the slope code scales the intercept
+    step and the offset), and a last reading checks the result.
     """
     readings = []
-    low, high = _check_pair(read(law.slope_mid, law.intercept_mid))
-    readings.append((law.slope_mid, law.intercept_mid, low, high))
+
+    def take(slope_code, intercept_code):
+        low, high = _check_pair(read(slope_code, intercept_code))
+        readings.append((slope_code, intercept_code, low, high))
+        return low, high
+
+    low, high = take(law.slope_mid, law.intercept_mid)
     slope_code = choose_slope_code(low, high, law)
     log(f"trim: mid codes read {low:.4f} V and {high:.4f} V, slope code {slope_code}")
 
-    low, high = _check_pair(read(slope_code, law.intercept_mid))
-    readings.append((slope_code, law.intercept_mid, low, high))
+    if slope_code != law.slope_mid:
+        mid_slope = _slope(low, high)
+        low, high = take(slope_code, law.intercept_mid)
+        refined = refine_slope_code((law.slope_mid, mid_slope), (slope_code, _slope(low, high)), law)
+        log(f"trim: slope {_slope(low, high) * 1e3:.3f} mV/dB at code {slope_code}, refined code {refined}")
+        if refined != slope_code:
+            slope_code = refined
+            low, high = take(slope_code, law.intercept_mid)
+
     error = _pivot_error(low, high)
     intercept_code = choose_intercept_code(error, slope_code, law)
     log(f"trim: pivot error {error * 1e3:.2f} mV, intercept code {intercept_code}")
 
-    low, high = _check_pair(read(slope_code, intercept_code))
-    readings.append((slope_code, intercept_code, low, high))
+    low, high = take(slope_code, intercept_code)
     pivot_error_db = _pivot_error(low, high) / SLOPE_V_PER_DB
     log(f"trim: check reads {low:.4f} V and {high:.4f} V, pivot error {pivot_error_db:.2f} dB")
     return TrimResult(slope_code, intercept_code, readings, pivot_error_db)

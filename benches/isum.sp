@@ -38,6 +38,8 @@ xload outp outn vddl 0 atil_demod_load
 save i(vsum) i(vdd)
 
 * ISUM at three supplies, mean over a short transient from the operating point
+let isum_min = 1e3
+let isum_max = -1e3
 foreach supply 1.08 1.2 1.32
   alter vdd dc = $supply
   alter vddl dc = $supply
@@ -48,6 +50,8 @@ foreach supply 1.08 1.2 1.32
   meas tran ivdd avg i(vdd) from=1u to=2u
   let isum_ua = -isum * 1e6
   let icore_ua = -ivdd * 1e6 - 20
+  let isum_min = min(isum_min, isum_ua)
+  let isum_max = max(isum_max, isum_ua)
   if $supply = 1.08
     echo "isum_ua_1v08 = $&isum_ua"
     echo "icore_ua_1v08 = $&icore_ua"
@@ -61,5 +65,7 @@ foreach supply 1.08 1.2 1.32
     echo "icore_ua_1v32 = $&icore_ua"
   end
 end
+let isum_spread_ua = isum_max - isum_min
+echo "isum_spread_ua = $&isum_spread_ua"
 .endc
 .end

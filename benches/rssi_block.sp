@@ -1,4 +1,5 @@
 * ATIL RSSI block bench
+.include cells/atil_rssi.spice
 
 * supply and enable
 vdd vdd 0 {vdd}

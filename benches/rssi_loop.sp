@@ -15,6 +15,10 @@ xbu4 bs4 NR 0 0 sg13_lv_nmos w=1u l=2u
 xbc4 NR NC bs4 0 sg13_lv_nmos w=2u l=0.5u
 bnc NC 0 V = v(NR) + 0.25
 
+* Start the operating point near its solution, because gmin and source
+* stepping both fail at slow with the loop closed through the 1 TH break.
+.nodeset v(AOUT)=0.45 v(FB)=0.45 v(SENSE)=0.705 v(ISUM)=0.75 v(NR)=0.47 v(NC)=0.72
+
 * summing node: net DC current of DAC and rectifiers, their capacitance
 * (rectifiers 0.5 pF, DAC output devices 0.35 pF from an ac run of them alone)
 inet 0 ISUM dc 16.7u

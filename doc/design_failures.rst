@@ -60,7 +60,7 @@ Negative-conductance load made flatness worse
    1.07 dB without it at tt. It was removed. Note that in weak inversion the
    ratio of 2 mV times the chain gain to the limited level is about 0.1 times
    the coupling ratio times gm/ID, near 2.4 at 27 C and 2.0 at 85 C, so the
-   2.5 times target of the plan cannot be met at the hot corner.
+   target of 2.5 times cannot be met at the hot corner.
 
 rect0 saturation voltage of 38 mV not reachable
    A 4:1 pair in weak inversion centres near 0.13 to 0.17 V, and degeneration
@@ -103,4 +103,52 @@ Decoded Kelvin string too slow to simulate
    The first feedback network decoded 5 bits into 32 Kelvin tap pairs with
    about 400 transistors, which made every transient of the whole macro four
    times slower (gain bench at tt: 25 s with it, 6 s with a plain resistor in
-   its place).
+   its place). The network now senses both ends of the selected span: a
+   three-level PMOS tree picks one of eight coarse taps for the amplifier
+   input, a two-level transmission-gate tree picks one of four fine taps for
+   the filter resistor, and ISUM is tied to the far end of the string, 80
+   devices in all. Neither tree carries the summed current, so no switch
+   resistance enters the transimpedance.
+
+Reference stuck at zero
+   A supply cascode gated from the summing-node reference left the reference
+   at 1 mV at 1.08 V, because the reference comes from the same branch and
+   zero was a stable state. The cascode gate is taken from NC of the bias cell.
+
+Worst slope code missed by the loop bench
+   Codes 0 and 31 alone missed the lowest phase margin at fast, which falls at
+   code 16 because the force switch changes the summing node's impedance there.
+   The rssi_loop bench runs codes 0, 15, 16 and 31.
+
+Offset current sized for the planned quiescent current
+   The fixed offset source was sized for 36 uA of rectifier quiescent current,
+   but the rectifiers draw 17 uA, so the RSSI sat near 0.07 V at 1 mV and
+   0.27 V at 100 mV in the tt demonstration run. The source was cut from 21 to
+   14 units of 2.5 uA, which gives 0.291, 0.515 and 0.719 V at 1, 10 and
+   100 mV at mid codes (the same run, schematic).
+
+Trim and benches
+----------------
+
+Slope code overshoot
+   In the first whole run the trim chose slope code 27 at tt from the nominal
+   law of 1.35% a code, but the slope then read 12.67 mV/dB instead of
+   12.0 mV/dB, which left 1.1 to 1.5 dB of error at 27 C. The summing node
+   moves with the code and the offset source's output resistance with it, so
+   the slope changes more per code than the resistor string does. The trim
+   now corrects the slope code once by a secant through its first two
+   readings, and the error at tt and 27 C is 0.77 to 0.81 dB.
+
+Loop bench operating point at slow
+   The rssi_loop bench failed its operating point at slow, where gmin and
+   source stepping both fail with the loop closed through the 1 TH break. The
+   bench sets nodesets near the solution on the amplifier output, the summing
+   node and the bias lines.
+
+Duty measured before the couplings settle
+   The duty bench first measured four periods right after the operating point,
+   while every coupling still held the offset of the stage before it. In steady
+   state a coupling holds the mean of the clipped waveform instead, which moves
+   the crossings. The bench keeps 5 mV on for 45 us, three coupling time
+   constants of the slow corner, and measures the four periods after that.
+   Thirty mismatch samples at tt then give 49.55 to 50.55%.

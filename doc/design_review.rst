@@ -23,7 +23,8 @@ by the design and the bench or test that covers it. A bench named here runs in
      - Pairs in weak inversion, a limited level near 0.2 V, and a chain gain
        that puts 2 mV at least 2.5 times above the limited level.
      - ``limiter`` bench at every corner (it prints the level at each input);
-       ``stage`` block bench (gain, limited level, gm/ID).
+       ``stage`` block bench (gain, limited level, gm/ID) with the project's
+       row ``stage_gm_id`` at tt.
    * - R2
      - Taps at -10, +10 ... +50 dB leave a 20 dB hole between rect0 and rect1,
        so the trimmed error reaches 1.4 to 3.9 dB.
@@ -31,7 +32,10 @@ by the design and the bench or test that covers it. A bench named here runs in
      - rect0 has a saturation voltage 10 dB below the others and acts as a
        0 dB tap.
      - ``rssi_transfer`` block bench (tap currents and spacing from 0.3 mV to
-       1 V); ``rssi_trim`` bench.
+       1 V) with the project's row ``tap_spacing`` at tt; ``rssi_trim`` bench.
+       rect0 keeps the common cell, and the stage beside the chain has a gain
+       of about -0.8 dB instead of -10 dB to place its tap (see
+       design_failures.rst).
    * - R3
      - A clamp released at a signal peak stores the live input, and at slow
        with 100 mV the output is within 1 dB only at 10.3 us.
@@ -39,7 +43,8 @@ by the design and the bench or test that covers it. A bench named here runs in
      - A switched resistor in parallel with each coupling bias resistor in
        place of a clamp, held by the fast-settle pulse.
      - ``wake`` bench, EN stepped over four phases of the input at 2 mV and
-       100 mV, at every corner.
+       100 mV, at every corner; the project's row ``fast_settle_pulse`` on the
+       ``bias`` block bench.
    * - R4
      - At fast with EN low, a start-up branch that sees the forced zero-current
        state injects about 2 uA into the power-down clamp.
@@ -59,7 +64,8 @@ by the design and the bench or test that covers it. A bench named here runs in
      - medium
      - Rectifier inputs after the couplings with a common mode referred to
        VSS, cascoded tails, and an intercept DAC from the same reference.
-     - ``isum`` block bench at 1.08, 1.2 and 1.32 V; ``rssi_trim`` at both
+     - ``isum`` block bench at 1.08, 1.2 and 1.32 V with the project's row
+       ``isum_supply`` (0.1 uA, still unmet and pending); ``rssi_trim`` at both
        supplies.
    * - R7
      - 2.7% slope steps and a one-pass solve miss by up to 1 dB.

@@ -9,15 +9,17 @@ from atil.trim import TrimLaw, TrimError
 LAW = TrimLaw()
 
 
-def synthetic(slope_error, intercept_error_v, law=LAW):
+def synthetic(slope_error, intercept_error_v, law=LAW, true_step=None):
     """An RSSI with a known slope error, intercept error and trim law.
 
     Returns a reader for run_trim and a function of (vin, codes) for sweeps.
     Slope errors and the slope code both pivot about 0.7 V, the summing node,
     because the summed current crosses zero there.
     """
+    step = law.slope_step if true_step is None else true_step
+
     def rssi(vin, slope_code, intercept_code):
-        gain = law.gain(slope_code) / law.gain(law.slope_mid)
+        gain = 1.0 + step * (slope_code - law.slope_mid)
         raw = 0.7 + (trim.ideal_rssi(vin) - 0.7) * (1 + slope_error) + intercept_error_v
         offset = law.intercept_step * (intercept_code - law.intercept_mid)
         return 0.7 + gain * (raw - 0.7 + offset)
@@ -88,3 +90,23 @@ def test_bad_readings_fail():
         trim.error_db([1e-3, 2e-3], [0.25])
     with pytest.raises(TrimError):
         trim.ideal_rssi(0.0)
+
+
+@pytest.mark.parametrize("true_step", [0.0110, 0.0160])
+@pytest.mark.parametrize("slope_error", [-0.13, 0.10])
+def test_trim_corrects_law_error(true_step, slope_error):
+    read, rssi = synthetic(slope_error, 0.01, true_step=true_step)
+    result = trim.run_trim(read, LAW, log=lambda _: None)
+    vin = np.logspace(0, 2, 9) * 1e-3
+    swept = rssi(vin, result.slope_code, result.intercept_code)
+    # the nominal law alone would leave 1 to 2 slope steps of error
+    expected = round(16 + (1 / (1 + slope_error) - 1) / true_step)
+    assert result.slope_code == expected
+    assert trim.error_db(vin, swept) < 0.5
+
+
+def test_refine_slope_code():
+    # 0.010 V/dB at 16 and 0.0115 at 26: 0.00015 a code, 12 mV/dB at code 29.3
+    assert trim.refine_slope_code((16, 0.010), (26, 0.0115), LAW) == 29
+    assert trim.refine_slope_code((26, 0.0115), (16, 0.010), LAW) == 29
+    assert trim.refine_slope_code((16, 0.014), (6, 0.0125), LAW) == 3

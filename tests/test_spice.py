@@ -1,0 +1,54 @@
+"""Tests of the deck helpers of the command benches."""
+
+import os
+import sys
+
+import pytest
+
+from atil import spice
+from atil.spice import SpiceError
+
+sys.path.insert(0, os.path.join(spice.ROOT, "benches"))
+import rssi_trim  # noqa: E402
+
+HEADER = """* tt temp=85 vdd=1.32
+.lib /kit/cornerMOSlv.lib mos_tt
+.option seed=1 num_threads=1
+.temp 85
+.param vdd=1.32
+"""
+
+
+def test_header_at_replaces_temperature_and_supply():
+    text = spice.header_at(HEADER, temp=27, vdd=1.2)
+    assert ".temp 27\n" in text and ".param vdd=1.2\n" in text
+    assert ".temp 85" not in text and "vdd=1.32\n" not in text.split("\n", 1)[1]
+
+
+def test_header_at_needs_both_lines():
+    with pytest.raises(SpiceError):
+        spice.header_at(HEADER.replace(".temp 85\n", ""), temp=27)
+    with pytest.raises(SpiceError):
+        spice.header_at(HEADER.replace(".param vdd=1.32\n", ""), vdd=1.2)
+
+
+def test_trim_deck_levels_and_codes():
+    deck = rssi_trim.deck(HEADER, "/tmp/cells.spice", [3.0, 100.0], 24, 25)
+    assert deck.startswith("ATIL RSSI sweep\n")
+    assert ".param intcode=25 slpcode=24 phase=0" in deck
+    pwl = deck[deck.index("PWL(") + 4:deck.index(")", deck.index("PWL("))].split()
+    # time and level pairs: 3 mV for the first 4 us, then 100 mV
+    assert pwl[:4] == ["0", "0.003", "4e-06", "0.003"]
+    assert pwl[5] == "0.1" and float(pwl[6]) == pytest.approx(8e-6)
+    assert "tran 10n 8e-06 0 10n" in deck
+
+
+def test_sweep_levels():
+    assert rssi_trim.SWEEP_MV[0] == pytest.approx(1.0)
+    assert rssi_trim.SWEEP_MV[-1] == pytest.approx(100.0)
+    assert len(rssi_trim.SWEEP_MV) == 9
+
+
+def test_run_reports_ngspice_failure(tmp_path):
+    with pytest.raises(SpiceError):
+        spice.run("broken deck\nx1 a b nosuchcell\n.end\n", str(tmp_path), "broken")

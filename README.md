@@ -19,7 +19,43 @@ The successive-detection limiter follows the receiver of *A 2.4-GHz CMOS Transce
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run signoff/atil.toml` on the schematic (no layout is drawn yet), with the kit's tt, slow (ss, 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, 85 C, bcs) corners. Its table is written to build/signoff/atil/spec/table.md.
+
+| row | limit | tt | worst corner | bench | status |
+|---|---|---|---|---|---|
+| gain_typical | 49 to 51 dB | 49.93 dB | | gain | met |
+| gain | 48 to 52 dB | 49.93 dB | 48.09 dB (slow) | gain | met |
+| limited_flatness, 2 to 300 mV | 1.5 dB | 0.99 dB | 1.28 dB (fast) | limiter | met |
+| limited_phase, 2 to 300 mV | 6 deg | 0.63 deg | 1.81 deg (fast) | limiter | met |
+| rssi_trimmed, 1 to 100 mV, -40 to 85 C, 1.08 and 1.32 V | 2 dB | 6.37 dB (0.77 dB at 27 C) | 15.6 dB (slow, 85 C, 1.08 V) | rssi_trim | unmet, pending |
+| duty_cycle, 5 mV, 30 mismatch samples | 45 to 55% | 49.55 to 50.55% | | duty | met |
+| wake_up | 10 us | 6.30 us | 7.29 us (slow) | wake | met |
+| idd_active | 1.2 mA | 0.466 mA | | supply | met |
+| idd_power_down (fast only) | 2 uA | 0.26 uA (printed, not judged) | 1.17 uA (fast) | supply | met |
+| rssi_stability | 45 deg | 69.0 deg | 68.1 deg (fast) | rssi_loop | met |
+| bias_startup_time | 2 us | 0.074 us | 0.121 us (slow) | startup | met |
+| bias_startup_current | 1 uA | 9.96 uA | 6.64 uA (slow) | startup | met |
+| model_agreement | 1 dB | | | model | not built, pending |
+| rssi_50db_model (stretch) | 2 dB | | | model_trim | not built |
+
+The configuration adds rows of its own on the block benches, from the design review in doc/design_review.rst.
+
+| own row | limit | tt | worst corner | bench | status |
+|---|---|---|---|---|---|
+| stage_gm_id (tt only) | at least 22 /V | 23.9 /V | | stage | met |
+| tap_spacing (tt only) | 1 dB | 0.33 dB | | rssi_transfer | met |
+| isum_supply (tt only) | 0.1 uA | 0.30 uA | | isum | unmet, pending |
+| fast_settle_pulse | 5 us | 3.95 us | 4.73 us (slow) | bias | met |
+| rssi_settle | 3.5 us | 2.49 us | 2.66 us (slow) | rssi_block | met |
+| rssi_ripple | 2 mV | 1.22 mV | 1.60 mV (fast) | rssi_block | met |
+
+The planted fault tests/faults/stage_half_load.patch (one load resistor of the gain stage drawn at half its length) is caught by gain_typical, which falls to 39.4 dB.
+
+The open rows and parts are listed, with their reasons, in signoff/pending. The trimmed RSSI error is the main one: the rectifiers' thresholds scale with absolute temperature, and the intercept spread over process exceeds the trim range at slow and fast.
+
+## Known limitations
+
+The fast-settle switches release the couplings at the end of the wake-up pulse with a hard edge. Each coupling then holds the part of its signal that it carried at that instant as an offset, which decays with the coupling time constant of about 10 us. The output amplitude and the RSSI meet the wake-up row, but at 2 mV the output duty cycle reads 30 to 65% in the first 2 us after the release and is still 48 to 52% 12 us after EN rises (computed with atil.measure.duty_cycle from a hand run of the wake bench at tt on the schematic, with a plain resistor standing in for the slope-trim network). A demodulator that needs the duty cycle right after wake-up needs a release that opens the switches gradually.
 
 ## Pins
 
@@ -57,4 +93,6 @@ You need the machine's tools where they lie: ngspice 45, the IHP SG13G2 kit unde
 
 `signoff` is the sign-off tool that the project needs. It runs the benches at the typical, slow and fast corners and a fixed-seed mismatch run, and holds each figure to the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, which `make check` prints.
 
-TIMING_NOTE
+## Run time
+
+One whole `signoff run signoff/atil.toml` took 15 min 13 s of wall time and 105 min of CPU time on a machine with 8 cores, and ended SIGNOFF OPEN. It makes 74 bench runs and one more for the planted fault, of which the 30 duty samples (each 47.5 us of simulated time) and the 18 rssi_trim runs (four trim readings and one sweep each) take most of the time.
