@@ -79,7 +79,7 @@ The fast-settle switches release the couplings at the end of the wake-up pulse w
 | atil/ | measurement code (fundamental by DFT over whole periods, duty cycle, settling), the production trim procedure and the demonstration |
 | signoff/ | the sign-off configuration atil.toml, the locked limits atil.limits.toml and the list of open items, pending |
 | tests/ | pytest tests of the measurement and trim code, and planted faults in tests/faults/ |
-| doc/ | design review, design failures, plots |
+| doc/ | design review, design failures, and doc/demo_tt.png, which `make demo` writes |
 
 ## Using it
 
