@@ -82,11 +82,13 @@ by the design and the bench or test that covers it. A bench named here runs in
      - The whole sign-off run's time, recorded in the README.
    * - S1
      - The duty bench measured 1 to 3 us after the operating point, while the
-       couplings still held the previous stages' offsets. In steady state
-       they hold the mean of each clipped waveform, which moves the crossings
-       (about 55% with 15 mV offsets in stages 3 to 5), so the bench read
-       about 52% where the macro gives 55%.
+       couplings still held the previous stages' offsets. In steady state they
+       hold the mean of each clipped waveform, which moves the crossings. A
+       worked example with tanh stages and 15 mV offsets of one sign in stages
+       3 to 5 settles at 55.1% where the early window reads about 52%. On this
+       design, mismatch sample 8 at tt reads 49.47% in the early window and
+       50.55% after 45 us (schematic, the duty deck with its run shortened).
      - high
      - The ``duty`` bench keeps 5 mV on for 45 us, three coupling time
        constants of the slow corner, before it measures four periods.
-     - ``duty`` bench, 30 mismatch samples at every corner.
+     - ``duty`` bench, 30 fixed-seed mismatch samples at tt: 49.55 to 50.55%.
