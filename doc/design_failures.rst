@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each failure met while the first cut was designed, with its cause and the fix
-now in the circuit. Figures come from hand runs of the block benches on the
-schematic at the corner named.
+now in the circuit. Every figure is from the schematic. Under the bias cell,
+the signal chain and the RSSI amplifier, figures come from hand runs of those
+blocks' own benches at the corner named. The other notes name their run.
 
 Bias cell
 ---------
@@ -102,8 +103,8 @@ Ripple against settling
 Decoded Kelvin string too slow to simulate
    The first feedback network decoded 5 bits into 32 Kelvin tap pairs with
    about 400 transistors, which made every transient of the whole macro four
-   times slower (gain bench at tt: 25 s with it, 6 s with a plain resistor in
-   its place). The network now senses both ends of the selected span: a
+   times slower (gain bench at tt: 25 s through signoff sim with it, 6 s in a
+   hand run with a plain resistor in its place). The network now senses both ends of the selected span: a
    three-level PMOS tree picks one of eight coarse taps for the amplifier
    input, a two-level transmission-gate tree picks one of four fine taps for
    the filter resistor, and ISUM is tied to the far end of the string, 80
@@ -137,7 +138,8 @@ Slope code overshoot
    moves with the code and the offset source's output resistance with it, so
    the slope changes more per code than the resistor string does. The trim
    now corrects the slope code once by a secant through its first two
-   readings, and the error at tt and 27 C is 0.77 to 0.81 dB.
+   readings, and the error at tt and 27 C is 0.77 to 0.81 dB in the whole
+   sign-off run that the README records.
 
 Loop bench operating point at slow
    The rssi_loop bench failed its operating point at slow, where gmin and
@@ -151,4 +153,30 @@ Duty measured before the couplings settle
    state a coupling holds the mean of the clipped waveform instead, which moves
    the crossings. The bench keeps 5 mV on for 45 us, three coupling time
    constants of the slow corner, and measures the four periods after that.
-   Thirty mismatch samples at tt then give 49.55 to 50.55%.
+   Thirty mismatch samples at tt then give 49.55 to 50.55% in the whole
+   sign-off run that the README records.
+
+Open failures
+-------------
+
+These have a cause but no fix yet, and their rows stand in signoff/pending.
+Figures come from the whole sign-off run that the README records.
+
+Trimmed RSSI drifts with temperature
+   At tt the trimmed error is 0.77 to 0.81 dB at 27 C but 4.4 to 6.4 dB at
+   -40 C and 85 C. The rectifier pairs and the gain stages run in weak
+   inversion, so the rectifier thresholds and the limited level both scale
+   with absolute temperature. In a hand run at mid codes (tt, 1.2 V), the RSSI
+   fell by 30 to 49 mV from 27 C to 85 C at 1 to 100 mV, while its zero-input
+   level stayed at 0.168 V. The rectifier thresholds or the intercept and slope
+   need a temperature term.
+
+Intercept out of trim range at slow and fast
+   The trim sets intercept code 63 at slow and 0 at fast, both ends of the
+   range, so the offset spread over process exceeds the +/-64 mV that the DAC
+   covers.
+
+Rectifier quiescent current follows the supply
+   The six rectifiers' zero-input current moves 0.30 uA between 1.08 V and
+   1.32 V at tt (isum bench), against 0.1 uA, because the quiescent split still
+   follows the drain voltages of the cascodes gated from the summing node.

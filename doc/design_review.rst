@@ -50,8 +50,11 @@ by the design and the bench or test that covers it. A bench named here runs in
        state injects about 2 uA into the power-down clamp.
      - high
      - The start-up branch is enabled only while EN is high.
-     - ``supply`` bench (power-down current at fast); ``startup`` bench from EN
-       rising after a long power-down.
+     - ``supply`` bench (power-down current of the whole macro at fast,
+       1.17 uA); ``startup`` bench from EN rising after a long power-down. No
+       bench prints the start-up branch current on its own. The ``bias`` block
+       bench prints the bias cell's power-down current (65 nA at fast in the
+       whole sign-off run), which bounds it.
    * - R5
      - At fast, rhigh 25% low and 13% lower at 85 C with cap_cmim 10% low put
        the coupling corner at 59 kHz and the phase change at 6.7 to 7.7 degrees.

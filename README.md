@@ -29,7 +29,7 @@ Every figure below comes from one whole `signoff run signoff/atil.toml` on the s
 | limited_phase, 2 to 300 mV | 6 deg | 0.63 deg | 1.81 deg (fast) | limiter | met |
 | rssi_trimmed, 1 to 100 mV, -40 to 85 C, 1.08 and 1.32 V | 2 dB | 6.37 dB (0.77 dB at 27 C) | 15.6 dB (slow, 85 C, 1.08 V) | rssi_trim | unmet, pending |
 | duty_cycle, 5 mV, 30 mismatch samples | 45 to 55% | 49.55 to 50.55% | | duty | met |
-| wake_up | 10 us | 6.30 us | 7.29 us (slow) | wake | met |
+| wake_up | 10 us | 6.30 us | 7.28 us (slow) | wake | met |
 | idd_active | 1.2 mA | 0.466 mA | | supply | met |
 | idd_power_down (fast only) | 2 uA | 0.26 uA (printed, not judged) | 1.17 uA (fast) | supply | met |
 | rssi_stability | 45 deg | 69.0 deg | 68.1 deg (fast) | rssi_loop | met |
@@ -95,4 +95,4 @@ You need the machine's tools where they lie: ngspice 45, the IHP SG13G2 kit unde
 
 ## Run time
 
-One whole `signoff run signoff/atil.toml` took 15 min 13 s of wall time and 105 min of CPU time on a machine with 8 cores, and ended SIGNOFF OPEN. It makes 74 bench runs and one more for the planted fault, of which the 30 duty samples (each 47.5 us of simulated time) and the 18 rssi_trim runs (four trim readings and one sweep each) take most of the time.
+One whole `signoff run signoff/atil.toml` took 16 min 55 s of wall time and 115 min of CPU time on a machine with 8 cores, and ended SIGNOFF OPEN. It makes 74 bench runs and one more for the planted fault, of which the 30 duty samples (each 47.5 us of simulated time) and the 18 rssi_trim runs (four trim readings and one sweep each) take most of the time.
