@@ -1,5 +1,6 @@
-"""RSSI trim at 27 C and 1.2 V, then the trimmed sweep at the row's conditions."""
+"""RSSI trim at 27 C and 1.2 V, then the trimmed sweep at the row's conditions or at --temps."""
 
+import argparse
 import os
 import sys
 
@@ -47,7 +48,27 @@ def readings(folder, name, header, netlist, levels_mv, slope_code, intercept_cod
                                 (k + 1) * STEP_S) for k in range(len(levels_mv))]
 
 
-def main():
+def temperature_tag(temp):
+    """A figure-name tag for a temperature: m40c for -40 C, 85c for 85 C."""
+    return f"{'m' if temp < 0 else ''}{abs(temp):g}c"
+
+
+def parse_temperatures(text):
+    """The judging temperatures of a --temps argument such as -40,85."""
+    try:
+        temps = [float(word) for word in text.split(",")]
+    except ValueError as error:
+        raise ValueError(f"--temps takes numbers separated by commas, not {text!r}") from error
+    if not temps:
+        raise ValueError("--temps names no temperature")
+    return temps
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--temps", type=parse_temperatures,
+                        help="judge the trimmed part at these temperatures (default: the row's)")
+    args = parser.parse_args(argv)
     folder = os.environ["SIGNOFF_DIR"]
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -56,7 +77,6 @@ def main():
         header = handle.read()
     spice.write_spiceinit(folder)
     trim_header = spice.header_at(header, temp=27, vdd=1.2)
-    row_header = spice.header_at(header, temp=temp, vdd=vdd)
     levels = [trim.LOW_INPUT * 1e3, trim.HIGH_INPUT * 1e3]
     count = [0]
 
@@ -70,16 +90,24 @@ def main():
     result = trim.run_trim(read, log=lambda text: print(text, file=sys.stderr))
     first = result.readings[0]
     raw = trim.error_db(np.array(levels) * 1e-3, np.array(first[2:]))
-    print(f"rssi_trim: sweep at {temp:g} C, {vdd:g} V", file=sys.stderr)
-    swept = readings(folder, "sweep", row_header, netlist, SWEEP_MV,
-                     result.slope_code, result.intercept_code)
-    vin = np.array(SWEEP_MV) * 1e-3
-    for level, value in zip(SWEEP_MV, swept):
-        print(f"rssi_{round(20 * np.log10(level)):02d}db_v = {value:.6g}")
     print(f"slope_code = {result.slope_code}")
     print(f"intercept_code = {result.intercept_code}")
     print(f"untrimmed_err_db = {raw:.4g}")
-    print(f"err_db = {trim.error_db(vin, np.array(swept)):.4g}")
+
+    # sweep the trimmed part at each judging temperature
+    vin = np.array(SWEEP_MV) * 1e-3
+    errors = []
+    for judge_temp in args.temps or [temp]:
+        tag = f"_{temperature_tag(judge_temp)}" if args.temps else ""
+        print(f"rssi_trim: sweep at {judge_temp:g} C, {vdd:g} V", file=sys.stderr)
+        swept = readings(folder, f"sweep{tag}", spice.header_at(header, temp=judge_temp, vdd=vdd),
+                         netlist, SWEEP_MV, result.slope_code, result.intercept_code)
+        for level, value in zip(SWEEP_MV, swept):
+            print(f"rssi_{round(20 * np.log10(level)):02d}db{tag}_v = {value:.6g}")
+        errors.append(trim.error_db(vin, np.array(swept)))
+        if args.temps:
+            print(f"err{tag}_db = {errors[-1]:.4g}")
+    print(f"err_db = {max(errors):.4g}")
     return 0
 
 

@@ -52,3 +52,20 @@ def test_sweep_levels():
 def test_run_reports_ngspice_failure(tmp_path):
     with pytest.raises(SpiceError):
         spice.run("broken deck\nx1 a b nosuchcell\n.end\n", str(tmp_path), "broken")
+
+
+def test_temperature_tags_keep_the_sign():
+    assert rssi_trim.temperature_tag(-40) == "m40c"
+    assert rssi_trim.temperature_tag(85) == "85c"
+    assert rssi_trim.temperature_tag(-40) != rssi_trim.temperature_tag(40)
+
+
+def test_judging_temperatures_parse_in_order():
+    assert rssi_trim.parse_temperatures("-40,85") == [-40.0, 85.0]
+    assert rssi_trim.parse_temperatures("85,-40") == [85.0, -40.0]
+
+
+@pytest.mark.parametrize("text", ["", "cold,85", "-40;85", "-40,"])
+def test_garbled_temperatures_fail(text):
+    with pytest.raises(ValueError):
+        rssi_trim.parse_temperatures(text)
