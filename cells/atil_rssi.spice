@@ -1,6 +1,6 @@
 * ATIL RSSI amplifier, filter and intercept trim
 .subckt atil_rssi ISUM VCAS RSSI EN INT0 INT1 INT2 INT3 INT4 INT5 SLP0 SLP1 SLP2 SLP3 SLP4 VCM NB NR NC VDD VSS
-+ rdelta=146u rdrain=207u noff=15
++ rdelta=60u rdrain=207u noff=11 nptat=6
 
 * buffer the enable
 xenbn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.2u
@@ -28,7 +28,7 @@ xdsn3 dsc NC ds3 VSS sg13_lv_nmos w=2u l=0.5u
 xdsu3 ds3 NR VSS VSS sg13_lv_nmos w=1u l=2u
 xdsn4 dsc NC ds4 VSS sg13_lv_nmos w=2u l=0.5u
 xdsu4 ds4 NR VSS VSS sg13_lv_nmos w=1u l=2u
-xdsx pgate NC dsc VSS sg13_lv_nmos w=20u l=0.5u
+xdsx pgate NC dsc VSS sg13_lv_nmos w=20u l=0.5u ng=2
 
 * mirror input with its drain near VREF
 * The outputs are single PMOS devices, because a cascode does not fit above
@@ -36,7 +36,7 @@ xdsx pgate NC dsc VSS sg13_lv_nmos w=20u l=0.5u
 * drain level makes both follow VDD together, so the copies do not move with
 * supply. xpdx takes its gate from the reference replica's source node.
 xpdm pdx pgate VDD VDD sg13_lv_pmos w=8u l=2u m=4
-xpdx pdx vrs pgate VDD sg13_lv_pmos w=16u l=0.5u
+xpdx pdx vrs pgate VDD sg13_lv_pmos w=16u l=0.5u ng=2
 
 * rectifier replica for the reference and the cascode line
 * Each branch copies a pair device at its rest current density (gate on VCM)
@@ -44,22 +44,33 @@ xpdx pdx vrs pgate VDD sg13_lv_pmos w=16u l=0.5u
 * drop above VCM, and VCAS places the pairs' drains the drop above their
 * sources, whatever the process and temperature do to the gate drops.
 xvrp VREF pgate VDD VDD sg13_lv_pmos w=8u l=2u
-xvrc VREF VREF vry VSS sg13_lv_nmos w=32u l=1u ng=4
+xvrc VREF VREF vry VSS sg13_lv_nmos w=60u l=2u ng=3
 xvrr vry vrs VSS rppd w=0.5u l={rdelta} b=0
-xvrs VDD VCM vrs VSS sg13_lv_nmos w=10u l=0.15u
+xvrs VDD VCM vrs VSS sg13_lv_nmos w=16u l=0.2u ng=2
 xvrn vrs NR VSS VSS sg13_lv_nmos w=1u l=2u m=2
 xcref VREF VSS cap_cmim w=26u l=26u
 
 xvcp VCAS pgate VDD VDD sg13_lv_pmos w=8u l=2u
-xvcc VCAS VCAS vcy VSS sg13_lv_nmos w=64u l=2u ng=4
+xvcc VCAS VCAS vcy VSS sg13_lv_nmos w=60u l=2u ng=3
 xvcr vcy vcs VSS rppd w=0.5u l={rdrain} b=0
-xvcs VDD VCM vcs VSS sg13_lv_nmos w=10u l=0.15u
+xvcs VDD VCM vcs VSS sg13_lv_nmos w=16u l=0.2u ng=2
 xvcn vcs NR VSS VSS sg13_lv_nmos w=1u l=2u m=2
 xccas VCAS VSS cap_cmim w=26u l=26u
 
 * offset current, cancels the rectifiers' rest current and sets 0.25 V at
 * 1 mV with the intercept code at 32
 xof ISUM pgate VDD VDD sg13_lv_pmos w=8u l=2u m={noff}
+
+* temperature term, a PTAT current from the NB line into ISUM
+* VREF follows VCM, which rises about 0.7 mV/K. This current takes that back
+* at the RSSI, so the RSSI holds over temperature at fixed codes. The input
+* drain is held near VREF as in the mirror above, so the copies do not move
+* with supply.
+xpsc ptg NC psc VSS sg13_lv_nmos w=4u l=0.5u
+xpsn psc NB VSS VSS sg13_lv_nmos w=4u l=2u
+xppm ppx ptg VDD VDD sg13_lv_pmos w=8u l=2u m=8
+xppx ppx vrs ptg VDD sg13_lv_pmos w=16u l=0.5u ng=2
+xptc ISUM ptg VDD VDD sg13_lv_pmos w=8u l=2u m={nptat}
 
 * intercept reference, one cascoded stack into 34 units for a 73.5 nA step
 xlsn lsc NC ls1 VSS sg13_lv_nmos w=2u l=0.5u
@@ -70,6 +81,7 @@ xlpd PL PL VDD VDD sg13_lv_pmos w=1u l=4u m=34
 * power-down, lift the mirror gates
 xpupd pgate ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xpupl PL ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xpupt ptg ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 
 * intercept bits, steered into ISUM or dumped to VSS
 xint0bn INT0B INT0 VSS VSS sg13_lv_nmos w=0.5u l=0.2u
