@@ -23,7 +23,7 @@ bnc NC 0 V = (v(NR) + 0.25)*(v(enin) > 0.5*{vdd})
 * of mean current is added, of which the share v(rip) is a full-wave rectified
 * 4 MHz sine. A 20 dB step with v(rip) at 0.5 is one tap saturated and the next
 * one rectifying a sine. It sinks nothing in power-down, as the real tails do.
-viq iq 0 37.8
+viq iq 0 23.4
 vistep istep 0 9
 vrip rip 0 0.5
 vstep stepw 0 pwl(0 0 5u 0 5.01u 1)
@@ -128,7 +128,7 @@ alter vslp1 dc = 0
 alter vslp2 dc = 0
 alter vslp3 dc = 0
 alter vslp4 dc = $&vsup
-alter viq dc = 46.8
+alter viq dc = 32.4
 alter vistep dc = 0
 alter vint5 dc = 0
 tran 5n 4u 0 10n

@@ -35,7 +35,7 @@ xdsx pgate NC dsc VSS sg13_lv_nmos w=20u l=0.5u ng=2
 * the summing node at 1.08 V. Holding the input drain at about the outputs'
 * drain level makes both follow VDD together, so the copies do not move with
 * supply. xpdx takes its gate from the reference replica's source node.
-xpdm pdx pgate VDD VDD sg13_lv_pmos w=8u l=2u m=4
+xpdm pdx pgate VDD VDD sg13_lv_pmos w=32u l=8u ng=4 m=4
 xpdx pdx vrs pgate VDD sg13_lv_pmos w=16u l=0.5u ng=2
 
 * rectifier replica for the reference and the cascode line
@@ -43,14 +43,14 @@ xpdx pdx vrs pgate VDD sg13_lv_pmos w=16u l=0.5u ng=2
 * and a cascode above it, with a resistor drop between them. VREF sits the
 * drop above VCM, and VCAS places the pairs' drains the drop above their
 * sources, whatever the process and temperature do to the gate drops.
-xvrp VREF pgate VDD VDD sg13_lv_pmos w=8u l=2u
+xvrp VREF pgate VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 xvrc VREF VREF vry VSS sg13_lv_nmos w=60u l=2u ng=3
 xvrr vry vrs VSS rppd w=0.5u l={rdelta} b=0
 xvrs VDD VCM vrs VSS sg13_lv_nmos w=16u l=0.2u ng=2
 xvrn vrs NR VSS VSS sg13_lv_nmos w=1u l=2u m=2
 xcref VREF VSS cap_cmim w=26u l=26u
 
-xvcp VCAS pgate VDD VDD sg13_lv_pmos w=8u l=2u
+xvcp VCAS pgate VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 xvcc VCAS VCAS vcy VSS sg13_lv_nmos w=60u l=2u ng=3
 xvcr vcy vcs VSS rppd w=0.5u l={rdrain} b=0
 xvcs VDD VCM vcs VSS sg13_lv_nmos w=16u l=0.2u ng=2
@@ -59,7 +59,7 @@ xccas VCAS VSS cap_cmim w=26u l=26u
 
 * offset current, cancels the rectifiers' rest current and sets 0.25 V at
 * 1 mV with the intercept code at 32
-xof ISUM pgate VDD VDD sg13_lv_pmos w=8u l=2u m={noff}
+xof ISUM pgate VDD VDD sg13_lv_pmos w=32u l=8u ng=4 m={noff}
 
 * temperature term, a PTAT current from the NB line into ISUM
 * VREF follows VCM, which rises about 0.7 mV/K. This current takes that back
@@ -68,9 +68,9 @@ xof ISUM pgate VDD VDD sg13_lv_pmos w=8u l=2u m={noff}
 * with supply.
 xpsc ptg NC psc VSS sg13_lv_nmos w=4u l=0.5u
 xpsn psc NB VSS VSS sg13_lv_nmos w=4u l=2u
-xppm ppx ptg VDD VDD sg13_lv_pmos w=8u l=2u m=8
+xppm ppx ptg VDD VDD sg13_lv_pmos w=16u l=8u ng=2 m=8
 xppx ppx vrs ptg VDD sg13_lv_pmos w=16u l=0.5u ng=2
-xptc ISUM ptg VDD VDD sg13_lv_pmos w=8u l=2u m={nptat}
+xptc ISUM ptg VDD VDD sg13_lv_pmos w=16u l=8u ng=2 m={nptat}
 
 * intercept reference, one cascoded stack into 34 units for a 73.5 nA step
 xlsn lsc NC ls1 VSS sg13_lv_nmos w=2u l=0.5u

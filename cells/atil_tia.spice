@@ -15,7 +15,7 @@ xm4 n1 d1 VDD VDD sg13_lv_pmos w=16u l=0.3u ng=2
 * output stage. The 50 uA sink takes the 17 uA feedback current at the low end
 * and still leaves xm5 enough current for its pole.
 xm5 OUT n1 VDD VDD sg13_lv_pmos w=48u l=0.3u ng=6
-xm6 OUT NR VSS VSS sg13_lv_nmos w=1u l=2u m=12
+xm6 OUT NR VSS VSS sg13_lv_nmos w=1u l=2u m=20
 
 * Miller compensation with nulling resistor near 1/gm of xm5
 xrz n1 nz VSS rppd w=1u l=8u b=0
