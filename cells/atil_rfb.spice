@@ -6,8 +6,8 @@ xrfine2 OUT fine2 VSS rppd w=2u l=2.55u b=0
 xrfine1 fine2 fine1 VSS rppd w=2u l=2.55u b=0
 xrfine0 fine1 fine0 VSS rppd w=2u l=2.55u b=0
 
-* base resistor, code 0 gives 0.784 of the nominal 27 kOhm
-xrbase fine0 tap0 VSS rppd w=1u l=82.1u b=0
+* base resistor, code 0 gives 0.78 of the nominal 26 kOhm
+xrbase fine0 tap0 VSS rppd w=1u l=78.4u b=0
 
 * coarse segments, a tap every four
 xrseg0 tap0 tap1 VSS rppd w=2u l=2.55u b=0

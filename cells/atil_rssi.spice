@@ -1,6 +1,6 @@
 * ATIL RSSI amplifier, filter and intercept trim
 .subckt atil_rssi ISUM VCAS RSSI EN INT0 INT1 INT2 INT3 INT4 INT5 SLP0 SLP1 SLP2 SLP3 SLP4 VCM NB NR NC VDD VSS
-+ rdelta=60u rdrain=207u noff=11 nptat=6
++ rdelta=81u rdrain=207u noff=46 nptat=6
 
 * buffer the enable
 xenbn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.2u
@@ -42,24 +42,28 @@ xpdx pdx vrs pgate VDD sg13_lv_pmos w=16u l=0.5u ng=2
 * Each branch copies a pair device at its rest current density (gate on VCM)
 * and a cascode above it, with a resistor drop between them. VREF sits the
 * drop above VCM, and VCAS places the pairs' drains the drop above their
-* sources, whatever the process and temperature do to the gate drops.
+* sources, whatever the process and temperature do to the gate drops. The
+* replica pair devices are cascoded from VCAS as in the rectifier, because
+* their short channel otherwise passes VDD on to VREF.
 xvrp VREF pgate VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 xvrc VREF VREF vry VSS sg13_lv_nmos w=60u l=2u ng=3
 xvrr vry vrs VSS rppd w=0.5u l={rdelta} b=0
-xvrs VDD VCM vrs VSS sg13_lv_nmos w=16u l=0.2u ng=2
+xvrs vrd VCM vrs VSS sg13_lv_nmos w=16u l=0.2u ng=2
+xvrk VDD VCAS vrd VSS sg13_lv_nmos w=60u l=2u ng=3
 xvrn vrs NR VSS VSS sg13_lv_nmos w=1u l=2u m=2
 xcref VREF VSS cap_cmim w=26u l=26u
 
 xvcp VCAS pgate VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 xvcc VCAS VCAS vcy VSS sg13_lv_nmos w=60u l=2u ng=3
 xvcr vcy vcs VSS rppd w=0.5u l={rdrain} b=0
-xvcs VDD VCM vcs VSS sg13_lv_nmos w=16u l=0.2u ng=2
+xvcs vcd VCM vcs VSS sg13_lv_nmos w=16u l=0.2u ng=2
+xvck VDD VCAS vcd VSS sg13_lv_nmos w=60u l=2u ng=3
 xvcn vcs NR VSS VSS sg13_lv_nmos w=1u l=2u m=2
 xccas VCAS VSS cap_cmim w=26u l=26u
 
-* offset current, cancels the rectifiers' rest current and sets 0.25 V at
+* offset current in 0.625 uA fingers, cancels the rectifiers' rest current and sets 0.25 V at
 * 1 mV with the intercept code at 32
-xof ISUM pgate VDD VDD sg13_lv_pmos w=32u l=8u ng=4 m={noff}
+xof ISUM pgate VDD VDD sg13_lv_pmos w=8u l=8u m={noff}
 
 * temperature term, a PTAT current from the NB line into ISUM
 * VREF follows VCM, which rises about 0.7 mV/K. This current takes that back
