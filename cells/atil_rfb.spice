@@ -7,7 +7,10 @@ xrfine1 fine2 fine1 VSS rppd w=2u l=2.55u b=0
 xrfine0 fine1 fine0 VSS rppd w=2u l=2.55u b=0
 
 * base resistor, code 0 gives 0.78 of the nominal 26 kOhm
-xrbase fine0 tap0 VSS rppd w=1u l=78.4u b=0
+* About 15% of the string is rhigh. Its negative temperature coefficient
+* holds the slope over temperature, which otherwise rises about 0.04%/K.
+xrbase fine0 base VSS rppd w=1u l=63.4u b=0
+xrbaseh base tap0 VSS rhigh w=2u l=5.74u b=0
 
 * coarse segments, a tap every four
 xrseg0 tap0 tap1 VSS rppd w=2u l=2.55u b=0
