@@ -95,6 +95,7 @@ def main():
     # read the trim temperature first, then each end
     gain27, rssi27, error27 = run_at(folder, header, netlist, 27)
     worst_rssi, worst_gain, worst_error = 0.0, 0.0, float(np.max(np.abs(error27)))
+    print(f"isum_err_27c_mv = {np.max(np.abs(error27)) * 1e3:.4g}")
     for temp in TEMPERATURES:
         gain, rssi, error = run_at(folder, header, netlist, temp)
         change = drift(rssi27, rssi)
@@ -102,6 +103,7 @@ def main():
         for level, value in zip(LEVELS_MV, change):
             print(f"drift_{tag}c_{level:g}mv_db = {value:.4g}")
         print(f"gain_drift_{tag}c_db = {gain - gain27:.4g}")
+        print(f"isum_err_{tag}c_mv = {np.max(np.abs(error)) * 1e3:.4g}")
         worst_rssi = max(worst_rssi, float(np.max(np.abs(change))))
         worst_gain = max(worst_gain, abs(gain - gain27))
         worst_error = max(worst_error, float(np.max(np.abs(error))))

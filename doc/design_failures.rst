@@ -128,6 +128,52 @@ Offset current sized for the planned quiescent current
    14 units of 2.5 uA, which gives 0.291, 0.515 and 0.719 V at 1, 10 and
    100 mV at mid codes (the same run, schematic).
 
+Rectifier tails in triode at -40 C
+   With the pair devices at 0.2 um, whose higher threshold lowers the pairs'
+   common source, the tail cascodes gated from NC sat at 0.02 V drain to
+   source at tt and -40 C (pair sources at 0.20 V), and the unit devices below
+   them were in triode. The tails are now plain NR units, with 0.09 V of
+   margin at the same point (hand operating point of the macro, schematic).
+
+Wide single fingers are not a sum of narrow ones
+   The amplifier's output device drawn as one 160 um finger (l=0.3 um) needed
+   0.63 V of gate drive for 15.6 uA at tt, and as eight 10 um fingers 0.36 V.
+   A single 100 um finger gave only 32 uA at 0.68 V at ss, 85 C, so the
+   amplifier could not pull its output up and the sensed summing point sat
+   196 mV from VREF at 1.08 V (hand runs of the macro at 10 mV, schematic).
+   Every device of the RSSI path is now drawn with fingers of 10 um or less,
+   and each replica uses the finger width of the device that it copies.
+
+Amplifier output sink too small for the ripple
+   With the output sink cut from 50 uA to 30 uA, the 4 MHz ripple current
+   through the 16 pF filter capacitor turned the output device off once a
+   cycle, the sensed summing point sat 8 to 11 mV from VREF at tt, and the
+   RSSI at 10 mV read 0.34 V instead of 0.50 V. The sink is back at 50 uA,
+   which gives 1.1 to 2.0 mV at tt and at ss, 85 C, 1.08 V (hand runs at 10 mV,
+   schematic).
+
+Slope code without effect next to code 16
+   With offset and temperature-term sources of single 2 um PMOS devices, the
+   summing node's move with the code (up to 0.1 V through the unsensed end of
+   the string) changed their current enough that the slope at code 14 read
+   12.32 mV/dB against 12.36 mV/dB at code 16, and the secant step of the trim
+   jumped to code 0 (rssi_trim at tt, schematic). The sources are now 8 um
+   long, and code 13 reads 2% below code 16.
+
+Reference replica passed the supply on
+   The replica pair devices, drawn at 0.2 um like the rectifier's with their
+   drains on VDD, moved VREF by 17 mV between 1.08 V and 1.32 V at tt, of which
+   about 6 mV came from their own drain-induced barrier lowering. They are now
+   cascoded from VCAS as in the rectifier, and VREF moves 10.6 mV, exactly as
+   VCM does (hand operating point, schematic).
+
+Slope rose with temperature
+   At mid codes the slope between 1 and 100 mV rose about 0.04%/K, which left
+   a tilt of -1.1 dB at -40 C and +1.2 dB at 85 C that no offset term removes
+   (rssi_drift at tt, schematic). Part of the rise is the rppd tempco of the
+   feedback string. About 15% of the string's base resistor is now rhigh, and
+   the tilt at tt is within 0.3 dB at both ends.
+
 Trim and benches
 ----------------
 
@@ -160,23 +206,42 @@ Open failures
 -------------
 
 These have a cause but no fix yet, and their rows stand in signoff/pending.
-Figures come from the whole sign-off run that the README records.
+Figures come from `signoff sim` runs of the named bench or from hand runs,
+each named with its corner.
 
-Trimmed RSSI drifts with temperature
-   At tt the trimmed error is 0.77 to 0.81 dB at 27 C but 4.4 to 6.4 dB at
-   -40 C and 85 C. The rectifier pairs and the gain stages run in weak
-   inversion, so the rectifier thresholds and the limited level both scale
-   with absolute temperature. In a hand run at mid codes (tt, 1.2 V), the RSSI
-   fell by 30 to 49 mV from 27 C to 85 C at 1 to 100 mV, while its zero-input
-   level stayed at 0.168 V. The rectifier thresholds or the intercept and slope
-   need a temperature term.
+Summing node above the sources at ss, 85 C and 1.08 V
+   The rectifier's stack needs its summing node at least its common source
+   plus half the limited level plus two saturation voltages and their margins,
+   about 0.36 V above the pairs' sources, while the PMOS sources above need
+   about 0.18 V below VDD. At ss, 85 C and 1.08 V the two bounds cross, so the
+   pairs and cascodes of the last taps lose saturation at the peaks of a
+   limited input (about -0.05 V of margin at tt, 85 C, 1.08 V in a hand run at
+   300 mV, schematic). The trimmed error there is 2.86 dB (rssi_trim at slow,
+   85 C, 1.08 V, schematic). A lower rectifier common mode, for example its own
+   couplings at a lower bias, would close it.
 
-Intercept out of trim range at slow and fast
-   The trim sets intercept code 63 at slow and 0 at fast, both ends of the
-   range, so the offset spread over process exceeds the +/-64 mV that the DAC
-   covers.
+Reference follows VCM over process and supply
+   VREF is VCM plus a resistor drop, so VCM's spread (0.608 V at ff to 0.687 V
+   at ss at 27 C) reaches the RSSI one to one. The trim then sets intercept
+   code 58 at slow and 2 at fast, against 8 to 55 (rssi_trim at slow, 85 C,
+   1.08 V and at fast, 85 C, 1.32 V, schematic). VCM moves 10.6 mV between
+   1.08 V and 1.32 V at tt and the NB line's current 3.2%, which moves the
+   trimmed RSSI 15 mV at 27 C (hand runs, schematic).
+
+Temperature drift left by the chain gain
+   At fixed mid codes the RSSI moves up to 1.2 dB from 27 C to -40 C and 85 C
+   at tt, and 1.4 dB at slow (rssi_drift, schematic). The chain gain falls
+   0.34 dB at -40 C and 0.81 dB at 85 C at tt, and the linear temperature term
+   from the NB line cannot also take out the curvature that this leaves.
 
 Rectifier quiescent current follows the supply
-   The six rectifiers' zero-input current moves 0.30 uA between 1.08 V and
-   1.32 V at tt (isum bench), against 0.1 uA, because the quiescent split still
-   follows the drain voltages of the cascodes gated from the summing node.
+   The six rectifiers' zero-input current moves 0.155 uA between 1.08 V and
+   1.32 V at tt (isum bench, schematic), against 0.1 uA. The large drains'
+   cascodes sit on VDD and pass about 5 mV of the supply to the large drains,
+   which the 0.2 um pairs turn into a split change. Three attempts, each on
+   the isum bench at tt: cascodes gated from the fixed VCAS line at 1 um,
+   0.194 uA; the large side's cascodes 2 um long, 0.149 uA, but their lower
+   gate drop put the large drains 44 mV above the small ones and moved the
+   rest current from 17.8 uA to 16.9 uA; both sides 2 um long at equal current
+   density, 0.155 uA. A second cascode on the large side needs a gate line
+   above VCAS, which does not fit at 1.08 V.
