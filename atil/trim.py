@@ -106,13 +106,18 @@ def refine_slope_code(first, second, law):
 
     The slope code scales more than the nominal law says (the summing node
     moves with the code, and the offset source's output resistance moves with
-    it), so the second reading corrects the first choice.
+    it), so the second reading corrects the first choice. Across the SLP4 step
+    the summing node's impedance changes, and two neighbouring codes can read
+    almost the same slope, so the measured slope per code is held within half
+    and twice the nominal one before the step is taken.
     """
     (code_a, slope_a), (code_b, slope_b) = first, second
-    if code_a == code_b or slope_a == slope_b:
+    if code_a == code_b:
         return code_b
+    nominal = slope_a * law.slope_step / law.gain(code_a)
     per_code = (slope_b - slope_a) / (code_b - code_a)
-    code = code_a + (SLOPE_V_PER_DB - slope_a) / per_code
+    per_code = min(max(per_code, 0.5 * nominal), 2.0 * nominal)
+    code = code_b + (SLOPE_V_PER_DB - slope_b) / per_code
     return int(min(max(round(code), 0), law.slope_max))
 
 

@@ -110,3 +110,11 @@ def test_refine_slope_code():
     assert trim.refine_slope_code((16, 0.010), (26, 0.0115), LAW) == 29
     assert trim.refine_slope_code((26, 0.0115), (16, 0.010), LAW) == 29
     assert trim.refine_slope_code((16, 0.014), (6, 0.0125), LAW) == 3
+
+
+def test_refine_slope_code_flat_step():
+    # neighbouring codes that read the same slope must not send the code to an end
+    assert trim.refine_slope_code((16, 0.012121), (15, 0.012116), LAW) == 14
+    assert trim.refine_slope_code((15, 0.012116), (16, 0.012121), LAW) == 15
+    # a reading that moves the wrong way is taken at half the nominal step
+    assert trim.refine_slope_code((16, 0.0125), (12, 0.0127), LAW) == 4
