@@ -229,10 +229,11 @@ Reference follows VCM over process and supply
    trimmed RSSI 15 mV at 27 C (hand runs, schematic).
 
 Temperature drift left by the chain gain
-   At fixed mid codes the RSSI moves up to 1.2 dB from 27 C to -40 C and 85 C
-   at tt, and 1.4 dB at slow (rssi_drift, schematic). The chain gain falls
-   0.34 dB at -40 C and 0.81 dB at 85 C at tt, and the linear temperature term
-   from the NB line cannot also take out the curvature that this leaves.
+   At fixed mid codes the RSSI moves up to 0.65 dB from 27 C to -40 C and
+   85 C at tt, 1.44 dB at slow and 0.56 dB at fast (rssi_drift, schematic).
+   The chain gain falls 0.33 dB at -40 C and 0.81 dB at 85 C at tt (1.07 dB at
+   85 C at slow), both ends lower the low readings, and the linear temperature
+   term from the NB line cannot also take out the curvature that this leaves.
 
 Rectifier quiescent current follows the supply
    The six rectifiers' zero-input current moves 0.155 uA between 1.08 V and
