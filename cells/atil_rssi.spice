@@ -40,9 +40,9 @@ xpdx pdx vrs pgate VDD sg13_lv_pmos w=16u l=0.5u ng=2
 
 * rectifier replica for the reference and the cascode line
 * Each branch copies a pair device at its rest current density (gate on VCM)
-* and a cascode above it, with a resistor drop between them. VREF sits the
-* drop above VCM, and VCAS places the pairs' drains the drop above their
-* sources, whatever the process and temperature do to the gate drops. The
+* and a cascode above it, with a resistor drop between them. VREF follows
+* VCM, and VCAS places the pairs' drains the drop above their sources,
+* whatever the process and temperature do to the gate drops. The
 * replica pair devices are cascoded from VCAS as in the rectifier, because
 * their short channel otherwise passes VDD on to VREF.
 xvrp VREF pgate VDD VDD sg13_lv_pmos w=32u l=8u ng=4
@@ -61,8 +61,10 @@ xvck VDD VCAS vcd VSS sg13_lv_nmos w=60u l=2u ng=3
 xvcn vcs NR VSS VSS sg13_lv_nmos w=1u l=2u m=2
 xccas VCAS VSS cap_cmim w=26u l=26u
 
-* offset current in 0.625 uA fingers, cancels the rectifiers' rest current and sets 0.25 V at
-* 1 mV with the intercept code at 32
+* offset current in 0.625 uA fingers
+* It cancels the rectifiers' rest current and sets 0.25 V at 1 mV with the
+* intercept code at 32. The 8 um length keeps the current from following the
+* summing node, which moves with the slope code.
 xof ISUM pgate VDD VDD sg13_lv_pmos w=8u l=8u m={noff}
 
 * temperature term, a PTAT current from the NB line into ISUM
