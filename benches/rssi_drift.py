@@ -43,7 +43,7 @@ ven ENS 0 {{vdd}}
 set wr_singlescale
 set wr_vecnames
 save rssi outp outn xdut.isum xdut.xrssi.sense xdut.xrssi.vref
-tran 10n {stop:.9g} 0 10n
+tran 20n {stop:.9g} 0 20n
 wrdata drift.txt v(rssi) v(outp) v(outn) v(xdut.xrssi.sense) v(xdut.xrssi.vref)
 .endc
 .end
