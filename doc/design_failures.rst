@@ -224,9 +224,16 @@ Reference follows VCM over process and supply
    VREF is VCM plus a resistor drop, so VCM's spread (0.608 V at ff to 0.687 V
    at ss at 27 C) reaches the RSSI one to one. The trim then sets intercept
    code 58 at slow and 2 at fast, against 8 to 55 (rssi_trim at slow, 85 C,
-   1.08 V and at fast, 85 C, 1.32 V, schematic). VCM moves 10.6 mV between
-   1.08 V and 1.32 V at tt and the NB line's current 3.2%, which moves the
-   trimmed RSSI 15 mV at 27 C (hand runs, schematic).
+   1.08 V and at fast, 85 C, 1.32 V, schematic).
+
+Supply reaches the RSSI through the bias lines
+   From 1.2 V to 1.32 V at tt the RSSI at 3 mV rises 13.3 mV (hand run at mid
+   codes, schematic). VREF takes 4.8 mV of it, because VCM moves 10.6 mV
+   between 1.08 V and 1.32 V. Most of the rest is the chain gain, because the
+   constant-gm core's current, and with it every stage's gm, rises 1.6% over
+   the same step (NB copy in the RSSI block, 9.43 uA to 9.56 uA). The trimmed
+   error at tt, 27 C is then 1.78 dB at 1.32 V (rssi_trim, schematic), against
+   0.3 dB for the supply alone. Both causes lie in the bias cell.
 
 Temperature drift left by the chain gain
    At fixed mid codes the RSSI moves up to 0.65 dB from 27 C to -40 C and
