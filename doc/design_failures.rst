@@ -213,12 +213,16 @@ Summing node above the sources at ss, 85 C and 1.08 V
    The rectifier's stack needs its summing node at least its common source
    plus half the limited level plus two saturation voltages and their margins,
    about 0.36 V above the pairs' sources, while the PMOS sources above need
-   about 0.18 V below VDD. At ss, 85 C and 1.08 V the two bounds cross, so the
-   pairs and cascodes of the last taps lose saturation at the peaks of a
-   limited input (about -0.05 V of margin at tt, 85 C, 1.08 V in a hand run at
-   300 mV, schematic). The trimmed error there is 2.86 dB (rssi_trim at slow,
-   85 C, 1.08 V, schematic). A lower rectifier common mode, for example its own
-   couplings at a lower bias, would close it.
+   about 0.18 V below VDD. At ss, 85 C and 1.08 V the two bounds meet. With a
+   300 mV input the small devices' cascodes of rect0, rect3 and rect5 are
+   0.10 V to 0.11 V short of saturation at the peaks there and 0.075 V short
+   at tt, 27 C, while the pairs keep -0.01 V to 0.06 V and the offset source
+   keeps 0.22 V (hand runs at mid codes, schematic). The trimmed error there
+   is 2.86 dB (rssi_trim at slow, 85 C, 1.08 V, schematic). VREF was lowered
+   to about VCM while the amplifier's output device was still one wide finger
+   (see above). With that fixed, about 60 mV of VREF and 30 mV less on VCAS
+   would share the margin out, and a lower rectifier common mode would close
+   the case.
 
 Reference follows VCM over process and supply
    VREF is VCM plus a resistor drop, so VCM's spread (0.608 V at ff to 0.687 V
