@@ -141,8 +141,9 @@ Wide single fingers are not a sum of narrow ones
    A single 100 um finger gave only 32 uA at 0.68 V at ss, 85 C, so the
    amplifier could not pull its output up and the sensed summing point sat
    196 mV from VREF at 1.08 V (hand runs of the macro at 10 mV, schematic).
-   Every device of the RSSI path is now drawn with fingers of 10 um or less,
-   and each replica uses the finger width of the device that it copies.
+   The amplifier's devices are now drawn with fingers of 10 um or less, and
+   each replica in the RSSI block uses the finger width of the rectifier
+   device that it copies.
 
 Amplifier output sink too small for the ripple
    With the output sink cut from 50 uA to 30 uA, the 4 MHz ripple current
