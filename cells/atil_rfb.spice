@@ -1,7 +1,7 @@
 * ATIL RSSI slope-trim feedback network
 .subckt atil_rfb ISUM SENSE OUT OUTSENSE SLP0 SLP1 SLP2 SLP3 SLP4 VDD VSS
 
-* fine segments at the output end, 364.5 Ohm or 1.35 % of 27 kOhm each
+* fine segments at the output end, 364.5 Ohm or 1.4 % of 26 kOhm each
 xrfine2 OUT fine2 VSS rppd w=2u l=2.55u b=0
 xrfine1 fine2 fine1 VSS rppd w=2u l=2.55u b=0
 xrfine0 fine1 fine0 VSS rppd w=2u l=2.55u b=0
