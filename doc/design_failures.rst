@@ -237,8 +237,10 @@ Supply reaches the RSSI through the bias lines
    between 1.08 V and 1.32 V. Most of the rest is the chain gain, because the
    constant-gm core's current, and with it every stage's gm, rises 1.6% over
    the same step (NB copy in the RSSI block, 9.43 uA to 9.56 uA). The trimmed
-   error at tt, 27 C is then 1.78 dB at 1.32 V (rssi_trim, schematic), against
-   0.3 dB for the supply alone. Both causes lie in the bias cell.
+   error at tt is then 1.78 dB at 27 C and 1.32 V, and 3.08 dB at 85 C and
+   1.08 V, where the RSSI reads 33 mV low at 1 mV and 10 mV low at 100 mV
+   (rssi_trim, schematic), against 0.3 dB for the supply alone. Both causes
+   lie in the bias cell.
 
 Temperature drift left by the chain gain
    At fixed mid codes the RSSI moves up to 0.65 dB from 27 C to -40 C and
