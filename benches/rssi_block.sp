@@ -23,7 +23,7 @@ bnc NC 0 V = (v(NR) + 0.25)*(v(enin) > 0.5*{vdd})
 * of mean current is added, of which the share v(rip) is a full-wave rectified
 * 4 MHz sine. A 20 dB step with v(rip) at 0.5 is one tap saturated and the next
 * one rectifying a sine. It sinks nothing in power-down, as the real tails do.
-viq iq 0 37.8
+viq iq 0 23.4
 vistep istep 0 9
 vrip rip 0 0.5
 vstep stepw 0 pwl(0 0 5u 0 5.01u 1)
@@ -55,7 +55,13 @@ rint4 i4 INT4 1k
 rint5 i5 INT5 1k
 
 * block under test and the ADC sampling load
-xrssi ISUM RSSI EN INT0 INT1 INT2 INT3 INT4 INT5 SLP0 SLP1 SLP2 SLP3 SLP4 NR NC vdd 0 atil_rssi
+* coupling common mode and NB line of the bias cell, cascode line load
+bvcm VCM 0 V = 0.65*(v(enin) > 0.5*{vdd})
+binb 0 NB I = 10u*(v(enin) > 0.5*{vdd})
+xnb NB NB 0 0 sg13_lv_nmos w=4u l=2u
+ccas VCAS 0 0.5p
+
+xrssi ISUM VCAS RSSI EN INT0 INT1 INT2 INT3 INT4 INT5 SLP0 SLP1 SLP2 SLP3 SLP4 VCM NB NR NC vdd 0 atil_rssi
 cload RSSI 0 2p
 
 .options method=gear reltol=1e-4
@@ -122,7 +128,7 @@ alter vslp1 dc = 0
 alter vslp2 dc = 0
 alter vslp3 dc = 0
 alter vslp4 dc = $&vsup
-alter viq dc = 46.8
+alter viq dc = 32.4
 alter vistep dc = 0
 alter vint5 dc = 0
 tran 5n 4u 0 10n

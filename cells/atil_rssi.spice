@@ -1,5 +1,6 @@
 * ATIL RSSI amplifier, filter and intercept trim
-.subckt atil_rssi ISUM RSSI EN INT0 INT1 INT2 INT3 INT4 INT5 SLP0 SLP1 SLP2 SLP3 SLP4 NR NC VDD VSS
+.subckt atil_rssi ISUM VCAS RSSI EN INT0 INT1 INT2 INT3 INT4 INT5 SLP0 SLP1 SLP2 SLP3 SLP4 VCM NB NR NC VDD VSS
++ rdelta=81u rdrain=207u noff=44 nptat=7
 
 * buffer the enable
 xenbn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.2u
@@ -27,32 +28,55 @@ xdsn3 dsc NC ds3 VSS sg13_lv_nmos w=2u l=0.5u
 xdsu3 ds3 NR VSS VSS sg13_lv_nmos w=1u l=2u
 xdsn4 dsc NC ds4 VSS sg13_lv_nmos w=2u l=0.5u
 xdsu4 ds4 NR VSS VSS sg13_lv_nmos w=1u l=2u
+xdsx pgate NC dsc VSS sg13_lv_nmos w=20u l=0.5u ng=2
 
-* Cascode the four stacks once more from NC. Their drains then sit near
-* 0.39 V instead of VDD minus a gate drop, so the offset current no longer
-* moves with supply. Wide for a small gate drop at slow.
-xdsx pgate NC dsc VSS sg13_lv_nmos w=20u l=0.5u
+* mirror input with its drain near VREF
+* The outputs are single PMOS devices, because a cascode does not fit above
+* the summing node at 1.08 V. Holding the input drain at about the outputs'
+* drain level makes both follow VDD together, so the copies do not move with
+* supply. xpdx takes its gate from the reference replica's source node.
+xpdm pdx pgate VDD VDD sg13_lv_pmos w=32u l=8u ng=4 m=4
+xpdx pdx vrs pgate VDD sg13_lv_pmos w=16u l=0.5u ng=2
 
-* low-voltage cascode mirror, wide units for about 0.1 V of saturation each
-* because the outputs see only VDD minus 0.7 V at 1.08 V supply
-xpdm pdx pgate VDD VDD sg13_lv_pmos w=8u l=2u m=4
-xpdc pgate PC pdx VDD sg13_lv_pmos w=8u l=0.5u m=4
-
-* cascode gate bias from one 2.5 uA stack
-xbsn PC NC bs1 VSS sg13_lv_nmos w=2u l=0.5u
-xbsu bs1 NR VSS VSS sg13_lv_nmos w=1u l=2u
-xbp PC PC VDD VDD sg13_lv_pmos w=2u l=2u
-
-* summing-node reference, 5 uA into 140 kOhm
-xrfm rfx pgate VDD VDD sg13_lv_pmos w=8u l=2u m=2
-xrfc VREF PC rfx VDD sg13_lv_pmos w=8u l=0.5u m=2
-xrref VREF VSS VSS rppd w=0.5u l=275.4u b=0
+* rectifier replica for the reference and the cascode line
+* Each branch copies a pair device at its rest current density (gate on VCM)
+* and a cascode above it, with a resistor drop between them. VREF follows
+* VCM, and VCAS places the pairs' drains the drop above their sources,
+* whatever the process and temperature do to the gate drops. The
+* replica pair devices are cascoded from VCAS as in the rectifier, because
+* their short channel otherwise passes VDD on to VREF.
+xvrp VREF pgate VDD VDD sg13_lv_pmos w=32u l=8u ng=4
+xvrc VREF VREF vry VSS sg13_lv_nmos w=60u l=2u ng=3
+xvrr vry vrs VSS rppd w=0.5u l={rdelta} b=0
+xvrs vrd VCM vrs VSS sg13_lv_nmos w=16u l=0.2u ng=2
+xvrk VDD VCAS vrd VSS sg13_lv_nmos w=60u l=2u ng=3
+xvrn vrs NR VSS VSS sg13_lv_nmos w=1u l=2u m=2
 xcref VREF VSS cap_cmim w=26u l=26u
 
-* fixed offset current, 14 units of 2.5 uA, cancels the rectifiers' 17 uA of
-* quiescent current and sets 0.25 V at 1 mV with the intercept code at 32
-xofm ofx pgate VDD VDD sg13_lv_pmos w=8u l=2u m=14
-xofc ISUM PC ofx VDD sg13_lv_pmos w=8u l=0.5u m=14
+xvcp VCAS pgate VDD VDD sg13_lv_pmos w=32u l=8u ng=4
+xvcc VCAS VCAS vcy VSS sg13_lv_nmos w=60u l=2u ng=3
+xvcr vcy vcs VSS rppd w=0.5u l={rdrain} b=0
+xvcs vcd VCM vcs VSS sg13_lv_nmos w=16u l=0.2u ng=2
+xvck VDD VCAS vcd VSS sg13_lv_nmos w=60u l=2u ng=3
+xvcn vcs NR VSS VSS sg13_lv_nmos w=1u l=2u m=2
+xccas VCAS VSS cap_cmim w=26u l=26u
+
+* offset current in 0.625 uA fingers
+* It cancels the rectifiers' rest current and sets 0.25 V at 1 mV with the
+* intercept code at 32. The 8 um length keeps the current from following the
+* summing node, which moves with the slope code.
+xof ISUM pgate VDD VDD sg13_lv_pmos w=8u l=8u m={noff}
+
+* temperature term, a PTAT current from the NB line into ISUM
+* VREF follows VCM, which rises about 0.7 mV/K. This current takes that back
+* at the RSSI, so the RSSI holds over temperature at fixed codes. The input
+* drain is held near VREF as in the mirror above, so the copies do not move
+* with supply.
+xpsc ptg NC psc VSS sg13_lv_nmos w=4u l=0.5u
+xpsn psc NB VSS VSS sg13_lv_nmos w=4u l=2u
+xppm ppx ptg VDD VDD sg13_lv_pmos w=16u l=8u ng=2 m=8
+xppx ppx vrs ptg VDD sg13_lv_pmos w=16u l=0.5u ng=2
+xptc ISUM ptg VDD VDD sg13_lv_pmos w=16u l=8u ng=2 m={nptat}
 
 * intercept reference, one cascoded stack into 34 units for a 73.5 nA step
 xlsn lsc NC ls1 VSS sg13_lv_nmos w=2u l=0.5u
@@ -62,8 +86,8 @@ xlpd PL PL VDD VDD sg13_lv_pmos w=1u l=4u m=34
 
 * power-down, lift the mirror gates
 xpupd pgate ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-xpupc PC ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xpupl PL ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xpupt ptg ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 
 * intercept bits, steered into ISUM or dumped to VSS
 xint0bn INT0B INT0 VSS VSS sg13_lv_nmos w=0.5u l=0.2u
