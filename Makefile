@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: check test signoff sim demo clean
+.PHONY: check test signoff sim demo crossings clean
 
 check: test signoff
 
@@ -25,6 +25,11 @@ sim:
 
 demo:
 	$(PYTHON) -m atil.demo --out doc
+
+# every block bench at the crossings of process, passives, temperature and supply,
+# outside CI: about 20 minutes on 2 cores, writes doc/crossings.rst
+crossings:
+	$(PYTHON) -m atil.crossings --jobs 2
 
 clean:
 	rm -rf build
