@@ -26,6 +26,16 @@ SHOWN = {
     "supply": ["active_ma", "pd_ua"],
 }
 
+# Benches that bias their block from stand-ins set for 27 C
+STAND_INS = {
+    "stage": ("The bench feeds NB from a fixed 10 uA stand-in, not the PTAT bias, so the stage "
+              "gain here falls with temperature where the chain's does not."),
+    "isum": ("The bench holds the bias lines and ISUM with fixed stand-ins, so its figures "
+             "show the rectifiers alone."),
+    "rssi_block": ("The bench feeds NR, NC and the summed current from fixed stand-ins, so its "
+                   "figures show the amplifier and filter alone."),
+}
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 FIGURE = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER}))?$")
 TRAILERS = ("Not a sign-off", "row ", "note:")
@@ -225,6 +235,8 @@ def render(corners, benches, tables, failures, view, unparsed, command):
         columns, body = tables[bench]
         title = f"Bench {bench}"
         lines += [title, "-" * len(title), ""]
+        if bench in STAND_INS:
+            lines += [STAND_INS[bench], ""]
         rows = []
         for corner, cells, error in body:
             words = corner_words(corner)

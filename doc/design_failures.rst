@@ -45,6 +45,14 @@ Fast-settle pulse too long at slow
    timer's rppd and cap_cmim. The timer resistor was shortened from 2200 um to
    2100 um, which gives 3.95, 4.73 and 3.33 us at tt, slow and fast.
 
+Start-up sense too weak for the wider core
+   With the core's units widened from 10 um to 40 um, the 2.5 um sense copy
+   carried only 1/16 of the master current. At -40 C it could no longer hold
+   the kick node low against the pull-up, and the kick device added about
+   6 uA to the master current (hand-run ac probe of the whole macro at tt,
+   schematic). The sense copy is again a quarter of the unit (10 um), and the
+   startup bench reads 0.34, 0.48 and 0.57 us at tt, slow and fast.
+
 Signal chain
 ------------
 
@@ -78,6 +86,39 @@ Supply moved the rectifier split
 Time step too small on the bias line
    Amplitude steps with 1 ns edges stopped ngspice at node NB. The benches use
    gear integration with reltol 1e-4, and the block benches 10 ns edges.
+
+Chain gain followed the supply
+   The first cut read 48.09 dB at slow and 50.93 dB at fast, 0.09 dB inside
+   the 48 dB limit before any layout. Most of that spread was supply, not
+   process. At tt and 27 C the chain gave 48.18 dB at 1.08 V and 51.49 dB at
+   1.32 V, against 50.29 dB (ss with wcs passives) and 50.22 dB (ff with bcs
+   passives) at 1.2 V (hand-run ac probe of the whole macro at 2 MHz,
+   schematic). Per stage and per 0.12 V, the stage current moved 1.9%
+   (0.17 dB), the pair's output conductance 0.14 dB and its gm/ID 0.06 dB.
+   The current followed the master current, because the constant-gm core's
+   1x device sat in moderate inversion (gm/ID 18 /V), where the core current
+   depends strongly on the mirror ratio, and the 2 um PMOS mirror changed its
+   ratio with VDD. The core units are now 40u/1u in weak inversion (gm/ID
+   25 /V, near twice the stage pairs' inversion coefficient), the mirror
+   devices 24u/6u, the 4x cascode four times wider so that the 4x drains keep
+   their headroom, and the core resistor 35.5 um for 10 uA. The gain bench now
+   reads 50.45 dB at tt, 49.89 dB at slow and 51.00 dB at fast (signoff sim,
+   schematic, with the deep-weak-inversion rectifiers), and the stage keeps
+   its sizes.
+
+Stage changes that did not help the drift
+   Three changes were tried against the chain gain's drift with temperature
+   (hand-run ac probe of the whole macro at tt, 1.2 V, schematic, with the
+   weak-inversion core). The first two used the first cut's rectifiers. A
+   cascode on each pair with its gate on VDD removed the pair's output
+   conductance, but the gain then fell 1.37 dB at -40 C and rose 0.43 dB at
+   85 C. The tail copies of NB run with 0.30 V of drain at -40 C, against
+   0.38 V on the NB diode, and lose 3.5% of their current a stage, which the
+   output conductance had been hiding. Pairs of 53u/0.4u and 50u/0.5u cost
+   0.15 to 0.3 dB a stage in the couplings and did not flatten the drift.
+   With the deep-weak-inversion rectifiers, core units from 25 um to 60 um
+   moved the drift between -0.19/-0.98 dB and +0.39/-1.30 dB (-40 C/85 C),
+   against +0.06/-1.13 dB at 40 um. None of these is in the circuit.
 
 RSSI amplifier and trims
 ------------------------
