@@ -160,7 +160,7 @@ def evaluate(results, benches, corners, rows):
                         failures.append(f"{bench}.{name} at {corner['name']}: figure missing")
                     continue
                 low, high = run[name]
-                shown = f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+                shown = f"{low:.5g}" if low == high else f"{low:.5g} to {high:.5g}"
                 text = shown
                 for spec in rows.get(f"{bench}.{name}", []):
                     ok, limit = judge(run[name], spec)
