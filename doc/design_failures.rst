@@ -250,6 +250,34 @@ These have a cause but no fix yet, and their rows stand in signoff/pending.
 Figures come from `signoff sim` runs of the named bench or from hand runs,
 each named with its corner.
 
+Chain gain drifts with temperature
+   From 27 C to -40 C and 85 C the chain gain moves +0.04/-1.12 dB at tt,
+   +0.34/-1.56 dB at slow and -0.11/-0.55 dB at fast (gain bench with
+   ``--at temp``, schematic), against 0.2 dB. At 85 C the pairs' sources rise
+   with VCM while their gate drops fall, so their drain voltage shrinks and
+   their output conductance takes about 0.2 dB a stage. The weak-inversion core
+   no longer hides that with a current that rises faster than absolute
+   temperature, so the hot end lost 0.3 dB against the first cut (-0.82 dB at
+   tt). A cascode on the pairs removes the output conductance but exposes the
+   tail mirror (see "Stage changes that did not help the drift"), and the
+   curvature of the pairs' gm/ID times temperature leaves about 0.4 dB over
+   the chain even when the slope is cancelled.
+
+Chain gain outside the limits at crossings
+   ``make crossings`` reads 47.996 dB at ss with wcs passives, 85 C and
+   1.08 V, 46.443 dB at ss with bcs passives, 85 C and 1.08 V, 47.626 dB at ff
+   with bcs passives, 85 C and 1.08 V, 52.73 dB at ff with wcs passives, -40 C
+   and 1.32 V, and 52.519 dB at ff with wcs passives, 85 C and 1.32 V
+   (doc/crossings.rst, schematic). The gain moves 3.9 dB from 1.08 V to
+   1.32 V at ss, bcs, 85 C, and 1.55 dB from wcs to bcs passives at ss, 85 C,
+   1.08 V (the couplings' capacitors and the bias current), so the 6.3 dB
+   spread over the crossings exceeds the 4 dB between the limits. The locked
+   corners read 49.89 to 51.00 dB, because they pair the low supply with cold
+   and the high supply with hot, which partly cancel. The two crossings that a
+   locked corner reaches with its own temperature or supply are held by the
+   rows gain_slow_hot and gain_fast_low_supply, and the others are listed as
+   gain_crossings in signoff/pending.
+
 Summing node above the sources at ss, 85 C and 1.08 V
    The rectifier's stack needs its summing node at least its common source
    plus half the limited level plus two saturation voltages and their margins,
