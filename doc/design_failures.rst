@@ -45,6 +45,14 @@ Fast-settle pulse too long at slow
    timer's rppd and cap_cmim. The timer resistor was shortened from 2200 um to
    2100 um, which gives 3.95, 4.73 and 3.33 us at tt, slow and fast.
 
+Start-up sense too weak for the wider core
+   With the core's units widened from 10 um to 40 um, the 2.5 um sense copy
+   carried only 1/16 of the master current. At -40 C it could no longer hold
+   the kick node low against the pull-up, and the kick device added about
+   6 uA to the master current (hand-run ac probe of the whole macro at tt,
+   schematic). The sense copy is again a quarter of the unit (10 um), and the
+   startup bench reads 0.34, 0.48 and 0.57 us at tt, slow and fast.
+
 Signal chain
 ------------
 
@@ -78,6 +86,39 @@ Supply moved the rectifier split
 Time step too small on the bias line
    Amplitude steps with 1 ns edges stopped ngspice at node NB. The benches use
    gear integration with reltol 1e-4, and the block benches 10 ns edges.
+
+Chain gain followed the supply
+   The first cut read 48.09 dB at slow and 50.93 dB at fast, 0.09 dB inside
+   the 48 dB limit before any layout. Most of that spread was supply, not
+   process. At tt and 27 C the chain gave 48.18 dB at 1.08 V and 51.49 dB at
+   1.32 V, against 50.29 dB (ss with wcs passives) and 50.22 dB (ff with bcs
+   passives) at 1.2 V (hand-run ac probe of the whole macro at 2 MHz,
+   schematic). Per stage and per 0.12 V, the stage current moved 1.9%
+   (0.17 dB), the pair's output conductance 0.14 dB and its gm/ID 0.06 dB.
+   The current followed the master current, because the constant-gm core's
+   1x device sat in moderate inversion (gm/ID 18 /V), where the core current
+   depends strongly on the mirror ratio, and the 2 um PMOS mirror changed its
+   ratio with VDD. The core units are now 40u/1u in weak inversion (gm/ID
+   25 /V, near twice the stage pairs' inversion coefficient), the mirror
+   devices 24u/6u, the 4x cascode four times wider so that the 4x drains keep
+   their headroom, and the core resistor 35.5 um for 10 uA. The gain bench now
+   reads 50.45 dB at tt, 49.89 dB at slow and 51.00 dB at fast (signoff sim,
+   schematic, with the deep-weak-inversion rectifiers), and the stage keeps
+   its sizes.
+
+Stage changes that did not help the drift
+   Three changes were tried against the chain gain's drift with temperature
+   (hand-run ac probe of the whole macro at tt, 1.2 V, schematic, with the
+   weak-inversion core). The first two used the first cut's rectifiers. A
+   cascode on each pair with its gate on VDD removed the pair's output
+   conductance, but the gain then fell 1.37 dB at -40 C and rose 0.43 dB at
+   85 C. The tail copies of NB run with 0.30 V of drain at -40 C, against
+   0.38 V on the NB diode, and lose 3.5% of their current a stage, which the
+   output conductance had been hiding. Pairs of 53u/0.4u and 50u/0.5u cost
+   0.15 to 0.3 dB a stage in the couplings and did not flatten the drift.
+   With the deep-weak-inversion rectifiers, core units from 25 um to 60 um
+   moved the drift between -0.19/-0.98 dB and +0.39/-1.30 dB (-40 C/85 C),
+   against +0.06/-1.13 dB at 40 um. None of these is in the circuit.
 
 RSSI amplifier and trims
 ------------------------
@@ -209,6 +250,34 @@ Open failures
 These have a cause but no fix yet, and their rows stand in signoff/pending.
 Figures come from `signoff sim` runs of the named bench or from hand runs,
 each named with its corner.
+
+Chain gain drifts with temperature
+   From 27 C to -40 C and 85 C the chain gain moves +0.04/-1.12 dB at tt,
+   +0.34/-1.56 dB at slow and -0.11/-0.55 dB at fast (gain bench with
+   ``--at temp``, schematic), against 0.2 dB. At 85 C the pairs' sources rise
+   with VCM while their gate drops fall, so their drain voltage shrinks and
+   their output conductance takes about 0.2 dB a stage. The weak-inversion core
+   no longer hides that with a current that rises faster than absolute
+   temperature, so the hot end lost 0.3 dB against the first cut (-0.82 dB at
+   tt). A cascode on the pairs removes the output conductance but exposes the
+   tail mirror (see "Stage changes that did not help the drift"), and the
+   curvature of the pairs' gm/ID times temperature leaves about 0.4 dB over
+   the chain even when the slope is cancelled.
+
+Chain gain outside the limits at crossings
+   ``make crossings`` reads 47.996 dB at ss with wcs passives, 85 C and
+   1.08 V, 46.443 dB at ss with bcs passives, 85 C and 1.08 V, 47.626 dB at ff
+   with bcs passives, 85 C and 1.08 V, 52.73 dB at ff with wcs passives, -40 C
+   and 1.32 V, and 52.519 dB at ff with wcs passives, 85 C and 1.32 V
+   (doc/crossings.rst, schematic). The gain moves 3.9 dB from 1.08 V to
+   1.32 V at ss, bcs, 85 C, and 1.55 dB from wcs to bcs passives at ss, 85 C,
+   1.08 V (the couplings' capacitors and the bias current), so the 6.3 dB
+   spread over the crossings exceeds the 4 dB between the limits. The locked
+   corners read 49.89 to 51.00 dB, because they pair the low supply with cold
+   and the high supply with hot, which partly cancel. The two crossings that a
+   locked corner reaches with its own temperature or supply are held by the
+   rows gain_slow_hot and gain_fast_low_supply, and the others are listed as
+   gain_crossings in signoff/pending.
 
 Summing node above the sources at ss, 85 C and 1.08 V
    The rectifier's stack needs its summing node at least its common source
