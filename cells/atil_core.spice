@@ -28,41 +28,4 @@ xr2 g3p g3n ISUM NR NC VDD VSS atil_rect
 xr3 g4p g4n ISUM NR NC VDD VSS atil_rect
 xr4 g5p g5n ISUM NR NC VDD VSS atil_rect
 xr5 r5p r5n ISUM NR NC VDD VSS atil_rect
-
-* estimated wire load, 0.1 fF per um of planned route (2 fF minimum)
-cwinp INP VSS 2f
-cwinn INN VSS 2f
-cwg1p g1p VSS 3f
-cwg1n g1n VSS 3f
-cwo1p o1p VSS 6f
-cwo1n o1n VSS 6f
-cwo2p o2p VSS 6f
-cwo2n o2n VSS 6f
-cwo3p o3p VSS 6f
-cwo3n o3n VSS 6f
-cwo4p o4p VSS 6f
-cwo4n o4n VSS 6f
-cwg2p g2p VSS 2f
-cwg2n g2n VSS 2f
-cwg3p g3p VSS 2f
-cwg3n g3n VSS 2f
-cwg4p g4p VSS 2f
-cwg4n g4n VSS 2f
-cwg5p g5p VSS 2f
-cwg5n g5n VSS 2f
-cwoutp OUTP VSS 2f
-cwoutn OUTN VSS 2f
-cwlp lp VSS 2f
-cwln ln VSS 2f
-cwr0p r0p VSS 2f
-cwr0n r0n VSS 2f
-cwr5p r5p VSS 2f
-cwr5n r5n VSS 2f
-cwsum ISUM VSS 30f
-cwvcm VCM VSS 30f
-cwfs FS VSS 30f
-cwfsb FSB VSS 30f
-cwnb NB VSS 30f
-cwnr NR VSS 30f
-cwnc NC VSS 30f
 .ends atil_core

@@ -1,0 +1,32 @@
+ATIL core small-signal gain, extracted core biased by atil_bias
+.include benches/lib/source.spice
+.include benches/lib/demod_load.spice
+
+* supplies, reference and enable
+vdd VDD 0 {vdd}
+vddl VDDL 0 {vdd}
+vref_supply VIREF 0 {vdd}
+iref VIREF IREF 10u
+ven EN 0 {vdd}
+
+* the transimpedance amplifier holds the summing node
+vsum ISUM 0 0.7
+
+* 100 uV from the operating point through 5 kOhm a leg
+vamp AMP 0 100u
+xsource INP INN AMP atil_source
+xload OUTP OUTN VDDL 0 atil_demod_load
+
+* core and its bias
+xcore INP INN OUTP OUTN ISUM VCM FS FSB NB NR NC VDD 0 atil_core
+xbias EN IREF NB NR NC VCM FS FSB VDD 0 atil_bias
+
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn
+tran 5n 4u 0 5n
+let vout = v(outp) - v(outn)
+wrdata gain.txt vout
+.endc
+.end
