@@ -4,10 +4,19 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: check test signoff sim demo clean
+.PHONY: check test signoff sim demo layout clean
 
-check: test signoff
+check: layout test signoff
+
+# atil_core from layout/atil_core.tcl, finished with the resistor layers that Magic leaves out
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/atil_core.tcl > magic.log 2>&1 < /dev/null
+	@grep "atil_core:" build/layout/magic.log
+	$(KLAYOUT_PYTHON) layout/finish.py build/layout/atil_core_magic.gds build/layout/atil_core.gds doc/atil_core_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

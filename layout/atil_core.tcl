@@ -190,13 +190,14 @@ proc chain {column row entry generator prefix start end} {
     lappend chains [list $first $count]
 }
 
-# interleaved series resistors: each entry of names is {prefix start end}
+# interleaved series resistors: each entry of names is {prefix start end}, with an
+# optional size entry of its own as a fourth element
 proc interleave {column row entry generator names} {
-    set cell [segment $generator $entry]
     set count [segments $entry]
     for {set i 0} {$i < $count} {incr i} {
         foreach name $names {
-            lassign $name prefix start end
+            lassign $name prefix start end own
+            set cell [segment $generator [expr {$own eq "" ? $entry : $own}]]
             set top [expr {$i == 0 ? $start : "${prefix}_$i"}]
             set bottom [expr {$i == $count - 1 ? $end : "${prefix}_[expr {$i + 1}]"}]
             if {$i % 2} {lassign [list $top $bottom] bottom top}
@@ -258,7 +259,7 @@ proc stage {column index} {
     fingers_row $column 3 {N M} $devices
 
     # loads interleaved, then the PMOS switches around their well tie
-    interleave $column 4 stage_load rppd [list [list s${index}_lp VDD $out_n] [list s${index}_ln VDD $out_p]]
+    interleave $column 4 stage_load rppd [list [list s${index}_loadn VDD $out_n] [list s${index}_loadp VDD $out_p]]
     space $column 4 1.0
     set p [finger sg13_lv_pmos stage_switch_p]
     place $column 4 $p s${index}_pp [list D $gp G FSB S s${index}_fsp]

@@ -20,8 +20,17 @@ def add_resistor_layers(layout):
             cell.shapes(layout.layer(*NSD)).insert(body)
         print(f"finish: {cell.name} gets EXTBlock{' and nSD' if kinds[0] == 'rhigh' else ''}")
 
+    # close the gaps between neighbouring segments, which are narrower than EXTB.b allows
+    top = layout.top_cell()
+    extblock = layout.layer(*EXTBLOCK)
+    merged = db.Region(top.begin_shapes_rec(extblock)).merged()
+    closed = merged.sized(200).sized(-200)
+    for cell in layout.each_cell():
+        cell.shapes(extblock).clear()
+    top.shapes(extblock).insert(closed)
 
-def picture(path, gds, width=900):
+
+def picture(path, gds, width=800):
     import klayout.lay as lay
 
     view = lay.LayoutView()
@@ -31,7 +40,7 @@ def picture(path, gds, width=900):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox()
     height = int(width * box.height() / box.width())
     view.save_image(path, width, height)
     print(f"finish: wrote {path} ({width} x {height})")
