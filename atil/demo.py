@@ -11,7 +11,7 @@ from atil import measure, spice
 
 LEVELS_MV = [1, 10, 100]
 STEP_S = 6e-6
-LEAF_CELLS = ("atil_stage", "atil_loss", "atil_rect", "atil_bias", "atil_tia", "atil_rfb")
+LEAF_CELLS = ("atil_stage", "atil_loss", "atil_rect", "atil_core", "atil_bias", "atil_tia", "atil_rfb")
 
 
 def typical_header():

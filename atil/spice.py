@@ -7,9 +7,9 @@ import subprocess
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
-# parents of the listed leaf cells and the bench fixtures, in include order
+# parents of the listed cells and the bench fixtures, in include order
+# atil_core is a listed cell, so its netlist (extracted once drawn) comes in $SIGNOFF_NETLIST.
 TOP_FILES = (
-    "cells/atil_core.spice",
     "cells/atil_rssi.spice",
     "cells/atil_top.spice",
     "benches/lib/source.spice",

@@ -180,3 +180,41 @@ Rectifier quiescent current follows the supply
    The six rectifiers' zero-input current moves 0.30 uA between 1.08 V and
    1.32 V at tt (isum bench), against 0.1 uA, because the quiescent split still
    follows the drain voltages of the cascodes gated from the summing node.
+
+Core layout
+-----------
+
+These were met while layout/atil_core.tcl was brought to a clean
+`signoff run signoff/atil_core.toml`.
+
+Coupling capacitors clamped by the generator
+   The kit's cap_cmim generator clamps w and l to 30 um, so a 44.7 um
+   capacitor came out at 30 um without an error. Splitting it into parallel
+   pieces is no way out, because LVS adds the perimeters of parallel MIM
+   capacitors and compares them within 1%. The script lifts the generator's
+   wmax and lmax and draws each coupling as one square.
+
+Instances lost to repeated names
+   The first extraction found 18 merged MOS devices against 101 in the
+   schematic. Fingers of every column were placed under the same names, and
+   each later placement replaced the earlier one in the script's own table, so
+   most instances never reached the layout. Every instance name now carries
+   its column, row and a running count, and a repeated name stops the script.
+
+Vias with no room for their cuts
+   Magic wrote no cut for 313 via areas, whose edges had been rounded to the
+   grid one by one and came out 5 nm under the 0.2 um that a cut and its
+   border need. Centres are now snapped before the half widths are added.
+   TopVia1 needs an area of at least 0.62 um for its 0.42 um cut.
+
+Short Metal2 pads
+   Magic's DRC found 1968 Metal2 areas below 0.144 um2 at the joints of the
+   series resistors and at short straps, because the generator's resistor head
+   pad is 0.133 um2. The joints are drawn in Metal1 and Metal2, and every via
+   pad is lengthened along its strap.
+
+EXTBlock gaps between resistor segments
+   The KLayout deck gave 364 EXTB.b errors (space or notch under 0.31 um)
+   once EXTBlock was added over each resistor's pSD, because neighbouring
+   segments stand 0.5 um apart with pSD that reaches over most of the gap. The
+   build now merges EXTBlock over the whole core and closes gaps under 0.4 um.

@@ -229,7 +229,7 @@ tie atil_ntap
 
 set finger_count 0
 
-# stage columns 1 to 5; rect i-1 sits below stage i, rect0 beside the loss stage
+# stage columns 1 to 5
 proc stage {column index} {
     set in_p [expr {$index == 1 ? "INP" : "o[expr {$index - 1}]p"}]
     set in_n [expr {$index == 1 ? "INN" : "o[expr {$index - 1}]n"}]
@@ -254,11 +254,13 @@ proc stage {column index} {
     place $column 3 atil_ptap s${index}_tie0 {T VSS}
     fingers_row $column 3 [list X {*}$pattern X] $devices
     place $column 3 atil_ptap s${index}_tie1 {T VSS}
-    fingers_row $column 3 [repeat T [fingers stage_tail]] $devices
-    place $column 3 atil_ptap s${index}_tie2 {T VSS}
     fingers_row $column 3 {N M} $devices
+    place $column 3 atil_ptap s${index}_tie2 {T VSS}
 
-    # loads interleaved, then the PMOS switches around their well tie
+    # tail, loads interleaved, then the PMOS switches around their well tie
+    place $column 4 atil_ptap s${index}_tie3 {T VSS}
+    fingers_row $column 4 [repeat T [fingers stage_tail]] $devices
+    place $column 4 atil_ptap s${index}_tie4 {T VSS}
     interleave $column 4 stage_load rppd [list [list s${index}_loadn VDD $out_n] [list s${index}_loadp VDD $out_p]]
     space $column 4 1.0
     set p [finger sg13_lv_pmos stage_switch_p]
@@ -348,10 +350,11 @@ proc tap_couple {column side in out} {
     }
 }
 
-# column 0: loss stage, rect0 and its couplings; 1 to 5: stages; 6: rect5 and its couplings
+# column 0: loss stage and the couplings into rect0; 1 to 5: stages, each with the
+# rectifier on its gate nodes (rect0 on the couplings beside it); 6: rect5 and its couplings
 loss 0
-rectifier 0 0 r0p r0n
 tap_couple 0 0 {lp ln} {r0p r0n}
+rectifier 1 0 r0p r0n
 for {set i 1} {$i <= 5} {incr i} {
     stage $i $i
     if {$i > 1} {rectifier $i [expr {$i - 1}] g${i}p g${i}n}
@@ -365,14 +368,22 @@ source $rc_dir/route.tcl
 load atil_core
 select top cell
 gds write atil_core_magic.gds
-puts "feedback [feedback count]"
-for {set i 0} {$i < [expr {min([feedback count], 8)}]} {incr i} {feedback find $i; puts "[feedback why] at [box values]"}
+
+# stop on any area that Magic could not write, such as a via with no room for its cut
+if {[feedback count] > 0} {
+    feedback find 1
+    puts "atil_core failed: [feedback count] write errors, the first: [feedback why] at [box values]"
+    quit -noprompt
+}
+
+# Magic's own rules, on request (ATIL_DRC=1), while drawing
 if {[info exists env(ATIL_DRC)]} {
     drc check
     drc catchup
-    puts "magic drc: [drc list count total]"
+    puts "magic drc: [drc list count total] errors"
     set seen [dict create]
-    foreach {why boxes} [drc listall why] {dict incr seen $why [llength $boxes]; if {[dict get $seen $why] == [llength $boxes]} {puts "  $why at [lindex $boxes 0]"}}
-    dict for {why n} $seen {puts "  $n: $why"}
+    foreach {why boxes} [drc listall why] {dict incr seen $why [llength $boxes]; puts "  at [lindex $boxes 0]"}
+    dict for {why count} $seen {puts "  $count: $why"}
 }
+puts "atil_core: [format %.1f $core_right] um by [format %.1f $core_top] um"
 quit -noprompt

@@ -61,13 +61,15 @@ dict for {net places} $where {
     if {[llength $places] > 1 || [lsearch $ports $net] >= 0} {lappend spined $net}
 }
 
-# lanes: local spines at the right of their home column, global ones right of the core
+# lanes: local spines at the right of their home column, over its devices and under
+# its capacitors where there is room, global ones right of the core
 set lanes_in [dict create]
 foreach net $spined {
     if {[lsearch $globals $net] >= 0} continue
     dict lappend lanes_in [dict get $home $net] $net
 }
 set column_x [dict create]
+set spine_x [dict create]
 set x 0
 foreach column $columns {
     dict set column_x $column $x
@@ -76,22 +78,13 @@ foreach column $columns {
         set key "$column $row"
         if {[dict exists $row_width $key]} {set content [expr {max($content, [dict get $row_width $key])}]}
     }
-    set lane_x [dict create]
-    set count [expr {[dict exists $lanes_in $column] ? [llength [dict get $lanes_in $column]] : 0}]
-    set x [expr {$x + $content + 1.0 + $count * $lane_pitch + $column_gap}]
-}
-set spine_x [dict create]
-dict for {column nets} $lanes_in {
-    set content 0
-    foreach row $rows {
-        set key "$column $row"
-        if {[dict exists $row_width $key]} {set content [expr {max($content, [dict get $row_width $key])}]}
-    }
-    set lane [expr {[dict get $column_x $column] + $content + 1.0}]
+    set nets [expr {[dict exists $lanes_in $column] ? [dict get $lanes_in $column] : {}}]
+    set lane [expr {$x + max(1.0, $content - [llength $nets] * $lane_pitch)}]
     foreach net $nets {
         dict set spine_x $net [snap $lane]
         set lane [expr {$lane + $lane_pitch}]
     }
+    set x [expr {max($x + $content, $lane) + $column_gap}]
 }
 set lane $x
 foreach net $globals {
@@ -274,19 +267,25 @@ foreach cap $caps {
     set right [expr {$ox + $x2 - $x1}]
     set upper [expr {$oy + $y2 - $y1}]
 
-    # top plate up through TopVia1 beside the bottom plate
+    # top plate up through TopVia1 above the bottom plate
     set tx [dict get $spine_x $top]
     set ty [expr {$upper + $cap_stack}]
-    paint_box metal6 [expr {$right - 4.0}] [expr {$upper - 4.0}] [expr {$tx + 1.0}] [expr {$ty + 1.0}]
+    paint_box metal6 [expr {min($tx - 1.0, $right - 4.0)}] [expr {$upper - 4.0}] [expr {$tx + 1.0}] [expr {$ty + 1.0}]
     square metal5 $tx $ty 0.5
     square via5 $tx $ty 0.31
     via 4 $tx $ty
     reach $top $ty
 
-    # bottom plate out on Metal5
+    # bottom plate to its spine, out on Metal5 beside the plate or below it, since Via4
+    # must not touch the plate under the MIM itself (MIM.i)
     set bx [dict get $spine_x $bottom]
-    set by [expr {($oy + $upper) / 2}]
-    paint_box metal5 [expr {$right - 1.0}] [expr {$by - 0.5}] [expr {$bx + $pad / 2}] [expr {$by + 0.5}]
+    if {$bx > $right + 0.5} {
+        set by [expr {($oy + $upper) / 2}]
+        paint_box metal5 [expr {$right - 1.0}] [expr {$by - 0.5}] [expr {$bx + $pad / 2}] [expr {$by + 0.5}]
+    } else {
+        set by [expr {$oy - 1.0}]
+        paint_box metal5 [expr {$bx - 0.5}] [expr {$oy - 1.5}] [expr {$bx + 0.5}] [expr {$oy + 1.0}]
+    }
     via 4 $bx $by
     reach $bottom $by
 }
@@ -323,5 +322,3 @@ foreach net $ports {
     label $net c metal4
     port make
 }
-
-puts "atil_core: [format %.1f $core_right] um by [format %.1f $core_top] um"
