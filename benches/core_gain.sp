@@ -1,4 +1,7 @@
 ATIL core small-signal gain, extracted core biased by atil_bias
+* atil_bias is included here rather than listed as a cell, so that the row is judged on
+* the drawn core alone
+.include cells/atil_bias.spice
 .include benches/lib/source.spice
 .include benches/lib/demod_load.spice
 

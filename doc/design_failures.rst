@@ -218,3 +218,18 @@ EXTBlock gaps between resistor segments
    once EXTBlock was added over each resistor's pSD, because neighbouring
    segments stand 0.5 um apart with pSD that reaches over most of the gap. The
    build now merges EXTBlock over the whole core and closes gaps under 0.4 um.
+
+Via4 on a capacitor's bottom plate
+   Magic's rules refused five Via4 cuts (MIM.i) once the spines ran under the
+   capacitors, because Via4 must not touch the bottom plate under the MIM.
+   A bottom plate now reaches a spine under it through a Metal5 tab below the
+   capacitor, or a spine beside it through a Metal5 strip.
+
+Extracted core simulated 60 times slower
+   The first gain run on the extracted core took 307 s for 0.5 us, against
+   2.8 s on the schematic. Magic gives each of the 406 resistor bodies a node of
+   its own, which the extraction holds to ground through 1e15 Ohm alone, and
+   the coupling capacitance on those nodes (to the plates above, the spines
+   and the neighbouring segments) stalled the solver. With 1e12 Ohm from every
+   node to ground (rshunt in the [spice] options, about 1 pA a node) the same
+   run takes 5.6 s.

@@ -1,30 +1,32 @@
 # ATIL core layout
 
-# device sizes from cells/*.spice: w and l in um, ng and m as in the netlist,
-# split cuts each gate into more fingers, segments cuts a resistor into series pieces
+# device sizes from cells/*.spice: w and l in um, ng and m as in the netlist, fingers as
+# drawn (the total width w times m is shared among them), segments of a series resistor
+# Mirror devices keep the finger width of their reference, since a wider finger moved the
+# stage tail current by 16%.
 array set size {
-    stage_pair       {w 40   l 0.3   ng 1 m 1 split 8}
-    stage_tail       {w 4    l 2     ng 1 m 4 split 1}
-    stage_switch_n   {w 2    l 0.13  ng 1 m 1 split 1}
-    stage_switch_p   {w 2    l 0.13  ng 1 m 1 split 1}
+    stage_pair       {w 40   l 0.3   ng 1 m 1 fingers 8}
+    stage_tail       {w 4    l 2     ng 1 m 4 fingers 4}
+    stage_switch_n   {w 2    l 0.13  ng 1 m 1 fingers 1}
+    stage_switch_p   {w 2    l 0.13  ng 1 m 1 fingers 1}
     stage_load       {w 1    l 27.75 segments 2}
     stage_settle     {w 0.5  l 237   segments 6}
     stage_bias       {w 0.5  l 1000  segments 25}
     stage_couple     {w 44.7 l 44.7}
-    loss_pair        {w 4    l 0.5   ng 1 m 1 split 1}
-    loss_tail        {w 4    l 2     ng 1 m 2 split 1}
+    loss_pair        {w 4    l 0.5   ng 1 m 1 fingers 1}
+    loss_tail        {w 4    l 2     ng 1 m 2 fingers 2}
     loss_degen       {w 1    l 38.5  segments 2}
     loss_load        {w 1    l 38.5  segments 2}
     tap_couple       {w 25.8 l 25.8}
     tap_bias         {w 0.5  l 250   segments 10}
-    rect_large       {w 32   l 0.5   ng 4 m 1 split 1}
-    rect_small       {w 8    l 0.5   ng 1 m 1 split 1}
+    rect_large       {w 32   l 0.5   ng 4 m 1 fingers 4}
+    rect_small       {w 8    l 0.5   ng 1 m 1 fingers 1}
     rect_degen_large {w 4    l 4     segments 1}
     rect_degen_small {w 1    l 4     segments 1}
-    rect_casc_large  {w 64   l 0.3   ng 8 m 1 split 1}
-    rect_casc_small  {w 16   l 0.3   ng 2 m 1 split 1}
-    rect_tail_casc   {w 2    l 0.5   ng 1 m 3 split 1}
-    rect_tail_source {w 1    l 2     ng 1 m 3 split 1}
+    rect_casc_large  {w 64   l 0.3   ng 8 m 1 fingers 8}
+    rect_casc_small  {w 16   l 0.3   ng 2 m 1 fingers 2}
+    rect_tail_casc   {w 2    l 0.5   ng 1 m 3 fingers 3}
+    rect_tail_source {w 1    l 2     ng 1 m 3 fingers 3}
 }
 
 # drawing rules in um
@@ -32,7 +34,7 @@ set gap 0.5
 set strap 0.2
 set pad 0.3
 set pitch 0.8
-set lane_pitch 0.8
+set lane_pitch 1.6
 set channel_margin 0.6
 
 set grid 0.005
@@ -105,13 +107,12 @@ proc device {generator params pins} {
 proc finger {generator entry} {
     global size
     array set s $size($entry)
-    set width [expr {double($s(w)) / ($s(ng) * $s(split))}]
+    set width [expr {double($s(w)) * $s(m) / $s(fingers)}]
     return [device $generator [list w $width l $s(l) nf 1 m 1 guard 0 topc 0 botc 1] {D S G}]
 }
 proc fingers {entry} {
     global size
-    array set s $size($entry)
-    return [expr {$s(ng) * $s(m) * $s(split)}]
+    return [dict get $size($entry) fingers]
 }
 proc segment {generator entry} {
     global size
@@ -190,14 +191,13 @@ proc chain {column row entry generator prefix start end} {
     lappend chains [list $first $count]
 }
 
-# interleaved series resistors: each entry of names is {prefix start end}, with an
-# optional size entry of its own as a fourth element
+# interleaved series resistors: each entry of names is {prefix start end}
 proc interleave {column row entry generator names} {
+    set cell [segment $generator $entry]
     set count [segments $entry]
     for {set i 0} {$i < $count} {incr i} {
         foreach name $names {
-            lassign $name prefix start end own
-            set cell [segment $generator [expr {$own eq "" ? $entry : $own}]]
+            lassign $name prefix start end
             set top [expr {$i == 0 ? $start : "${prefix}_$i"}]
             set bottom [expr {$i == $count - 1 ? $end : "${prefix}_[expr {$i + 1}]"}]
             if {$i % 2} {lassign [list $top $bottom] bottom top}
@@ -208,7 +208,6 @@ proc interleave {column row entry generator names} {
 
 # MOS fingers in a given order; pattern letters map to {entry generator D G S}
 proc fingers_row {column row pattern devices} {
-    set index 0
     foreach letter $pattern {
         lassign [dict get $devices $letter] entry generator d g s
         set cell [finger $generator $entry]
@@ -221,7 +220,7 @@ proc repeat {letter count} {
 
 # ---- the core
 
-set rc_dir [file dirname [file normalize [info script]]]
+set here [file dirname [file normalize [info script]]]
 cellname create atil_scratch
 
 tie atil_ptap
@@ -362,7 +361,7 @@ for {set i 1} {$i <= 5} {incr i} {
 rectifier 6 5 r5p r5n
 tap_couple 6 5 {OUTP OUTN} {r5p r5n}
 
-source $rc_dir/route.tcl
+source $here/route.tcl
 
 # write the layout as drawn; the build adds the resistor layers that Magic leaves out
 load atil_core

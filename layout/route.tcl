@@ -63,8 +63,15 @@ dict for {net places} $where {
 
 # lanes: local spines at the right of their home column, over its devices and under
 # its capacitors where there is room, global ones right of the core
+# The P side's spines go left and the N side's right, so that no spine of one phase runs
+# beside the other's: 13 fF between two gate spines cost 0.1 dB a stage.
+proc side {net} {
+    if {[regexp {(p|P)$} $net]} {return 0}
+    if {[regexp {(n|N)$} $net]} {return 2}
+    return 1
+}
 set lanes_in [dict create]
-foreach net $spined {
+foreach net [lsort -command {apply {{a b} {expr {[side $a] - [side $b]}}}} $spined] {
     if {[lsearch $globals $net] >= 0} continue
     dict lappend lanes_in [dict get $home $net] $net
 }
