@@ -36,6 +36,7 @@ set pad 0.3
 set pitch 0.8
 set lane_pitch 1.6
 set channel_margin 0.6
+set shield_pitch 9.0
 
 set grid 0.005
 proc snap {value} {

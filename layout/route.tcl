@@ -256,7 +256,7 @@ dict for {key span} $spans {
     lassign $key channel side net
     lassign $span a b
     set ty [track_y $channel $side $net]
-    paint_box metal3 [expr {$a - $pad / 2}] [expr {$ty - $pad / 2}] [expr {$b + $pad / 2}] [expr {$ty + $pad / 2}]
+    paint_box metal3 [expr {$a - 0.25}] [expr {$ty - $pad / 2}] [expr {$b + 0.25}] [expr {$ty + $pad / 2}]
     if {[dict exists $spine_x $net]} {
         via 3 [dict get $spine_x $net] $ty
         reach $net $ty
@@ -282,6 +282,16 @@ foreach cap $caps {
     square via5 $tx $ty 0.31
     via 4 $tx $ty
     reach $top $ty
+
+    # Metal3 stripes under the bottom plate, tied to the top plate's net, turn the plate's
+    # capacitance to the resistors and the substrate into capacitance across the coupling
+    set tx [dict get $spine_x $top]
+    set bar [expr {$upper - 1.5}]
+    for {set sx [expr {$ox + 1.0}]} {$sx < $right - 2.0} {set sx [expr {$sx + $shield_pitch}]} {
+        paint_box metal3 $sx [expr {$oy + 1.0}] [expr {min($sx + $shield_pitch - 1.0, $right - 1.0)}] [expr {$bar + 0.5}]
+    }
+    paint_box metal3 [expr {$ox + 1.0}] [expr {$bar - 0.5}] [expr {max($right - 1.0, $tx + 0.5)}] [expr {$bar + 0.5}]
+    via 3 $tx $bar
 
     # bottom plate to its spine, out on Metal5 beside the plate or below it, since Via4
     # must not touch the plate under the MIM itself (MIM.i)
