@@ -233,3 +233,20 @@ Extracted core simulated 60 times slower
    and the neighbouring segments) stalled the solver. With 1e12 Ohm from every
    node to ground (rshunt in the [spice] options, about 1 pA a node) the same
    run takes 5.6 s.
+
+Tail current 16% high in the extracted core
+   The first core_gain run on the extracted core read 53.1 dB at tt against
+   49.9 dB on the schematic. The stage tail had been drawn as two fingers of
+   8 um where the netlist has four copies of the 4 um NB reference, and the
+   wider fingers passed 16% more current in weak inversion. Every mirror device
+   is now drawn with the finger width of its reference.
+
+Gain lost to the coupling capacitors' bottom plates
+   The extracted core then read 48.55 dB at tt, 1.4 dB under the schematic.
+   About 100 fF sat on each gate node behind its 3 pF coupling, mostly from the
+   Metal5 bottom plate to the substrate and to the resistors under it, and
+   13 fF between the P and N gate spines side by side. The P and N spines now
+   stand apart, and Metal3 stripes under each bottom plate, tied to the top
+   plate's net, carry most of the rest across the coupling, which gives
+   48.90 dB. The netlist puts the bottom plate on the gate node, and a coupling
+   with its bottom plate on the driving node would shed most of what remains.

@@ -63,15 +63,24 @@ dict for {net places} $where {
 
 # lanes: local spines at the right of their home column, over its devices and under
 # its capacitors where there is room, global ones right of the core
-# The P side's spines go left and the N side's right, so that no spine of one phase runs
-# beside the other's: 13 fF between two gate spines cost 0.1 dB a stage.
-proc side {net} {
-    if {[regexp {(p|P)$} $net]} {return 0}
-    if {[regexp {(n|N)$} $net]} {return 2}
-    return 1
+# Lanes run from the P side's nets to the N side's, each gate node between its coupling's
+# driving net and the nets common to both sides, so that no spine of one phase runs beside
+# the other's. 13 fF between two gate spines cost 0.1 dB a stage.
+set plates [dict create]
+foreach cap $caps {
+    lassign $cap column row cell top bottom
+    dict set plates $top 1
+    dict set plates $bottom 2
+}
+proc lane_rank {net} {
+    global plates
+    set plate [expr {[dict exists $plates $net] ? [dict get $plates $net] : 0}]
+    if {[regexp {(p|P)$} $net]} {return $plate}
+    if {[regexp {(n|N)$} $net]} {return [expr {6 - $plate}]}
+    return 3
 }
 set lanes_in [dict create]
-foreach net [lsort -command {apply {{a b} {expr {[side $a] - [side $b]}}}} $spined] {
+foreach net [lsort -command {apply {{a b} {expr {[lane_rank $a] - [lane_rank $b]}}}} $spined] {
     if {[lsearch $globals $net] >= 0} continue
     dict lappend lanes_in [dict get $home $net] $net
 }
