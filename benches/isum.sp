@@ -21,15 +21,16 @@ xcr4 nr nc kr4 0 sg13_lv_nmos w=2u l=0.5u
 xur4 kr4 nr 0 0 sg13_lv_nmos w=1u l=2u
 vnc nc nr 0.25
 
-* summing node held at 0.7 V
-vsum isum 0 0.7
+* summing node and cascode line at their 27 C levels
+vsum isum 0 0.75
+vcas vcas 0 0.83
 
 * inputs at the source's common mode, no signal
 vinp inp 0 0.6
 vinn inn 0 0.6
 
 * core and demodulator load
-xdut inp inn outp outn isum vcm fs fsb nb nr nc vdd 0 atil_core
+xdut inp inn outp outn isum vcas vcm fs fsb nb nr vdd 0 atil_core
 xload outp outn vddl 0 atil_demod_load
 
 .option num_threads=1

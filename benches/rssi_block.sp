@@ -55,7 +55,13 @@ rint4 i4 INT4 1k
 rint5 i5 INT5 1k
 
 * block under test and the ADC sampling load
-xrssi ISUM RSSI EN INT0 INT1 INT2 INT3 INT4 INT5 SLP0 SLP1 SLP2 SLP3 SLP4 NR NC vdd 0 atil_rssi
+* coupling common mode and NB line of the bias cell, cascode line load
+bvcm VCM 0 V = 0.65*(v(enin) > 0.5*{vdd})
+binb 0 NB I = 10u*(v(enin) > 0.5*{vdd})
+xnb NB NB 0 0 sg13_lv_nmos w=4u l=2u
+ccas VCAS 0 0.5p
+
+xrssi ISUM VCAS RSSI EN INT0 INT1 INT2 INT3 INT4 INT5 SLP0 SLP1 SLP2 SLP3 SLP4 VCM NB NR NC vdd 0 atil_rssi
 cload RSSI 0 2p
 
 .options method=gear reltol=1e-4

@@ -22,8 +22,9 @@ xcr4 nr nc kr4 0 sg13_lv_nmos w=2u l=0.5u
 xur4 kr4 nr 0 0 sg13_lv_nmos w=1u l=2u
 vnc nc nr 0.25
 
-* summing node held at 0.7 V
-vsum isum 0 0.7
+* summing node and cascode line at their 27 C levels
+vsum isum 0 0.75
+vcas vcas 0 0.83
 
 * source, 0.3 mV to 0.95 V in 2.5 dB steps of 3 us
 vamp amp 0 pwl(
@@ -88,19 +89,19 @@ vamp amp 0 pwl(
 xsrc inp inn amp atil_source
 
 * core and demodulator load
-xdut inp inn outp outn isum vcm fs fsb nb nr nc vdd 0 atil_core
+xdut inp inn outp outn isum vcas vcm fs fsb nb nr vdd 0 atil_core
 xload outp outn vddl 0 atil_demod_load
 
 .option num_threads=1
 .options method=gear reltol=1e-4
 .control
 save i(vsum) v(amp)
-+ v(xdut.xr0.sa1) v(xdut.xr0.sa2) v(xdut.xr0.sb1) v(xdut.xr0.sb2) v(xdut.xr0.taila) v(xdut.xr0.tailb)
-+ v(xdut.xr1.sa1) v(xdut.xr1.sa2) v(xdut.xr1.sb1) v(xdut.xr1.sb2) v(xdut.xr1.taila) v(xdut.xr1.tailb)
-+ v(xdut.xr2.sa1) v(xdut.xr2.sa2) v(xdut.xr2.sb1) v(xdut.xr2.sb2) v(xdut.xr2.taila) v(xdut.xr2.tailb)
-+ v(xdut.xr3.sa1) v(xdut.xr3.sa2) v(xdut.xr3.sb1) v(xdut.xr3.sb2) v(xdut.xr3.taila) v(xdut.xr3.tailb)
-+ v(xdut.xr4.sa1) v(xdut.xr4.sa2) v(xdut.xr4.sb1) v(xdut.xr4.sb2) v(xdut.xr4.taila) v(xdut.xr4.tailb)
-+ v(xdut.xr5.sa1) v(xdut.xr5.sa2) v(xdut.xr5.sb1) v(xdut.xr5.sb2) v(xdut.xr5.taila) v(xdut.xr5.tailb)
++ @n.xdut.xr0.xa1.nsg13_lv_nmos[ids] @n.xdut.xr0.xa2.nsg13_lv_nmos[ids] @n.xdut.xr0.xb1.nsg13_lv_nmos[ids] @n.xdut.xr0.xb2.nsg13_lv_nmos[ids]
++ @n.xdut.xr1.xa1.nsg13_lv_nmos[ids] @n.xdut.xr1.xa2.nsg13_lv_nmos[ids] @n.xdut.xr1.xb1.nsg13_lv_nmos[ids] @n.xdut.xr1.xb2.nsg13_lv_nmos[ids]
++ @n.xdut.xr2.xa1.nsg13_lv_nmos[ids] @n.xdut.xr2.xa2.nsg13_lv_nmos[ids] @n.xdut.xr2.xb1.nsg13_lv_nmos[ids] @n.xdut.xr2.xb2.nsg13_lv_nmos[ids]
++ @n.xdut.xr3.xa1.nsg13_lv_nmos[ids] @n.xdut.xr3.xa2.nsg13_lv_nmos[ids] @n.xdut.xr3.xb1.nsg13_lv_nmos[ids] @n.xdut.xr3.xb2.nsg13_lv_nmos[ids]
++ @n.xdut.xr4.xa1.nsg13_lv_nmos[ids] @n.xdut.xr4.xa2.nsg13_lv_nmos[ids] @n.xdut.xr4.xb1.nsg13_lv_nmos[ids] @n.xdut.xr4.xb2.nsg13_lv_nmos[ids]
++ @n.xdut.xr5.xa1.nsg13_lv_nmos[ids] @n.xdut.xr5.xa2.nsg13_lv_nmos[ids] @n.xdut.xr5.xb1.nsg13_lv_nmos[ids] @n.xdut.xr5.xb2.nsg13_lv_nmos[ids]
 echo "running the 87 us amplitude sweep"
 tran 5n 87u 0 10n
 let steps = 29
@@ -108,20 +109,19 @@ let amp_mv = vector(steps)
 let isum_ua = vector(steps)
 let frac = vector(6 * steps)
 
-* small-device share of each rectifier from its degeneration drops
-* (large resistors are a quarter of the small ones, so 4 x their drop is on the same scale)
-let sa0 = v(xdut.xr0.sa2) - v(xdut.xr0.taila) + v(xdut.xr0.sb2) - v(xdut.xr0.tailb)
-let sl0 = 4 * (v(xdut.xr0.sa1) - v(xdut.xr0.taila) + v(xdut.xr0.sb1) - v(xdut.xr0.tailb))
-let sa1 = v(xdut.xr1.sa2) - v(xdut.xr1.taila) + v(xdut.xr1.sb2) - v(xdut.xr1.tailb)
-let sl1 = 4 * (v(xdut.xr1.sa1) - v(xdut.xr1.taila) + v(xdut.xr1.sb1) - v(xdut.xr1.tailb))
-let sa2 = v(xdut.xr2.sa2) - v(xdut.xr2.taila) + v(xdut.xr2.sb2) - v(xdut.xr2.tailb)
-let sl2 = 4 * (v(xdut.xr2.sa1) - v(xdut.xr2.taila) + v(xdut.xr2.sb1) - v(xdut.xr2.tailb))
-let sa3 = v(xdut.xr3.sa2) - v(xdut.xr3.taila) + v(xdut.xr3.sb2) - v(xdut.xr3.tailb)
-let sl3 = 4 * (v(xdut.xr3.sa1) - v(xdut.xr3.taila) + v(xdut.xr3.sb1) - v(xdut.xr3.tailb))
-let sa4 = v(xdut.xr4.sa2) - v(xdut.xr4.taila) + v(xdut.xr4.sb2) - v(xdut.xr4.tailb)
-let sl4 = 4 * (v(xdut.xr4.sa1) - v(xdut.xr4.taila) + v(xdut.xr4.sb1) - v(xdut.xr4.tailb))
-let sa5 = v(xdut.xr5.sa2) - v(xdut.xr5.taila) + v(xdut.xr5.sb2) - v(xdut.xr5.tailb)
-let sl5 = 4 * (v(xdut.xr5.sa1) - v(xdut.xr5.taila) + v(xdut.xr5.sb1) - v(xdut.xr5.tailb))
+* small-device share of each rectifier from its device currents
+let sa0 = @n.xdut.xr0.xa2.nsg13_lv_nmos[ids] + @n.xdut.xr0.xb2.nsg13_lv_nmos[ids]
+let sl0 = @n.xdut.xr0.xa1.nsg13_lv_nmos[ids] + @n.xdut.xr0.xb1.nsg13_lv_nmos[ids]
+let sa1 = @n.xdut.xr1.xa2.nsg13_lv_nmos[ids] + @n.xdut.xr1.xb2.nsg13_lv_nmos[ids]
+let sl1 = @n.xdut.xr1.xa1.nsg13_lv_nmos[ids] + @n.xdut.xr1.xb1.nsg13_lv_nmos[ids]
+let sa2 = @n.xdut.xr2.xa2.nsg13_lv_nmos[ids] + @n.xdut.xr2.xb2.nsg13_lv_nmos[ids]
+let sl2 = @n.xdut.xr2.xa1.nsg13_lv_nmos[ids] + @n.xdut.xr2.xb1.nsg13_lv_nmos[ids]
+let sa3 = @n.xdut.xr3.xa2.nsg13_lv_nmos[ids] + @n.xdut.xr3.xb2.nsg13_lv_nmos[ids]
+let sl3 = @n.xdut.xr3.xa1.nsg13_lv_nmos[ids] + @n.xdut.xr3.xb1.nsg13_lv_nmos[ids]
+let sa4 = @n.xdut.xr4.xa2.nsg13_lv_nmos[ids] + @n.xdut.xr4.xb2.nsg13_lv_nmos[ids]
+let sl4 = @n.xdut.xr4.xa1.nsg13_lv_nmos[ids] + @n.xdut.xr4.xb1.nsg13_lv_nmos[ids]
+let sa5 = @n.xdut.xr5.xa2.nsg13_lv_nmos[ids] + @n.xdut.xr5.xb2.nsg13_lv_nmos[ids]
+let sl5 = @n.xdut.xr5.xa1.nsg13_lv_nmos[ids] + @n.xdut.xr5.xb1.nsg13_lv_nmos[ids]
 let r = 0
 while r < 6
   let k = 0

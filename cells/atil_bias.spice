@@ -9,35 +9,35 @@ xenin en_i en_b VSS VSS sg13_lv_nmos w=0.5u l=0.2u
 xenip en_i en_b VDD VDD sg13_lv_pmos w=1u l=0.2u
 
 * constant-gm core
-* 10u/1u units keep the 4:1 pair in weak inversion at 10 uA
-xcore1 ng ng VSS VSS sg13_lv_nmos w=10u l=1u
-xcore2a casc ng rb VSS sg13_lv_nmos w=10u l=1u
-xcore2b casc ng rb VSS sg13_lv_nmos w=10u l=1u
-xcore2c casc ng rb VSS sg13_lv_nmos w=10u l=1u
-xcore2d casc ng rb VSS sg13_lv_nmos w=10u l=1u
+* 40u/1u units near twice the stage pairs' inversion coefficient (weak inversion)
+xcore1 ng ng VSS VSS sg13_lv_nmos w=40u l=1u
+xcore2a casc ng rb VSS sg13_lv_nmos w=40u l=1u
+xcore2b casc ng rb VSS sg13_lv_nmos w=40u l=1u
+xcore2c casc ng rb VSS sg13_lv_nmos w=40u l=1u
+xcore2d casc ng rb VSS sg13_lv_nmos w=40u l=1u
 * The 4x side is cascoded at the drain voltage of the 1x side. Without it,
 * drain-induced barrier lowering moves the master current by about 45 %/V.
 xcorecas1 cg cg ng VSS sg13_lv_nmos w=10u l=2u
-xcorecas2 cut cg casc VSS sg13_lv_nmos w=10u l=2u
+xcorecas2 cut cg casc VSS sg13_lv_nmos w=40u l=2u
 * series switch, so the off cascode never holds the full supply and leaks
 xcut pg en_i cut VSS sg13_lv_nmos w=2u l=1u
-* l=2u for output resistance, w=8u for headroom at 1.08 V and -40 C
-xmir1 cg pg VDD VDD sg13_lv_pmos w=8u l=2u
-xmir2 pg pg VDD VDD sg13_lv_pmos w=8u l=2u
-* about 5.5 kOhm sets 10 uA at tt and 27 C
-xrb rb VSS VSS rppd w=2u l=42.5u b=0
+* l=6u for output resistance, so the mirror ratio moves little with VDD
+xmir1 cg pg VDD VDD sg13_lv_pmos w=24u l=6u
+xmir2 pg pg VDD VDD sg13_lv_pmos w=24u l=6u
+* about 4.6 kOhm sets 10 uA at tt and 27 C
+xrb rb VSS VSS rppd w=2u l=35.5u b=0
 xcpg pg VDD cap_cmim w=6u l=6u
 
 * start-up
 * The sense copy (1/4 of the 1x unit) outweighs the 0.1 to 0.2 uA pull-up as soon
 * as the core runs. The pull-up is off in power-down, so the kick never fights the clamps.
 xkickp kick en_b VDD VDD sg13_lv_pmos w=0.15u l=40u
-xsense kick ng VSS VSS sg13_lv_nmos w=2.5u l=1u
+xsense kick ng VSS VSS sg13_lv_nmos w=10u l=1u
 xkick pg kick VSS VSS sg13_lv_nmos w=0.5u l=1u
 xkickoff kick en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
 * NB reference and VCM reference
-xmir3 vref pg VDD VDD sg13_lv_pmos w=8u l=2u
+xmir3 vref pg VDD VDD sg13_lv_pmos w=24u l=6u
 * About 26 kOhm lifts the VCM reference 0.26 V above NB. Half of it is rhigh,
 * whose negative tempco cancels half of the PTAT rise of the drop.
 xrvhigh vref vmid VSS rhigh w=0.5u l=4.3u b=0

@@ -1,32 +1,28 @@
 * ATIL full-wave rectifier
-.subckt atil_rect INP INN IOUT NR NC VDD VSS ldeg=4u wsm=8u lm=0.5u
+.subckt atil_rect INP INN IOUT VCAS NR VDD VSS wsm=8u lp=0.2u wcas=40u
 
 * unbalanced pair a, 4:1, large device on INP
-* Weak inversion alone puts the tap centre near 0.17 V, so the degeneration stays light.
-xa1 da INP sa1 VSS sg13_lv_nmos w={4*wsm} l={lm} ng=4
-xa2 ea INN sa2 VSS sg13_lv_nmos w={wsm} l={lm}
-xra1 sa1 taila VSS rppd w=4u l={ldeg} b=0
-xra2 sa2 taila VSS rppd w=1u l={ldeg} b=0
+* Both devices run at an inversion coefficient near 0.1 at rest, so the tap
+* centre is a fixed multiple of nUT. No degeneration, for the same reason.
+xa1 da INP taila VSS sg13_lv_nmos w={4*wsm} l={lp} ng=4
+xa2 ea INN taila VSS sg13_lv_nmos w={wsm} l={lp}
 
 * unbalanced pair b, large device on INN
-xb1 db INN sb1 VSS sg13_lv_nmos w={4*wsm} l={lm} ng=4
-xb2 eb INP sb2 VSS sg13_lv_nmos w={wsm} l={lm}
-xrb1 sb1 tailb VSS rppd w=4u l={ldeg} b=0
-xrb2 sb2 tailb VSS rppd w=1u l={ldeg} b=0
+xb1 db INN tailb VSS sg13_lv_nmos w={4*wsm} l={lp} ng=4
+xb2 eb INP tailb VSS sg13_lv_nmos w={wsm} l={lp}
 
-* cascodes with their gates on the summing node
-* Both drains of each pair then sit at the same VSS-referred level. With the large drains on VDD,
-* DIBL moved the quiescent split by about 9 uA/V of supply. Equal current density in the
-* cascodes keeps the 4:1 split exact, and the width keeps the pair's drains above saturation.
-xka VDD IOUT da VSS sg13_lv_nmos w={8*wsm} l=0.3u ng=8
-xkb VDD IOUT db VSS sg13_lv_nmos w={8*wsm} l=0.3u ng=8
-xla IOUT IOUT ea VSS sg13_lv_nmos w={2*wsm} l=0.3u ng=2
-xlb IOUT IOUT eb VSS sg13_lv_nmos w={2*wsm} l=0.3u ng=2
+* cascodes on the fixed VCAS line
+* Equal current density keeps both drains of a pair at one level, so the 4:1
+* split holds. The long channel keeps VDD on the large drains out of the split.
+xka VDD VCAS da VSS sg13_lv_nmos w={4*wcas} l=2u ng=8
+xkb VDD VCAS db VSS sg13_lv_nmos w={4*wcas} l=2u ng=8
+xla IOUT VCAS ea VSS sg13_lv_nmos w={wcas} l=2u ng=2
+xlb IOUT VCAS eb VSS sg13_lv_nmos w={wcas} l=2u ng=2
 
-* tails, three NR/NC stacks a pair (7.5 uA)
-* The stacks use m=3, so they share one mismatch draw, which overstates the tail spread slightly.
-xca taila NC ka VSS sg13_lv_nmos w=2u l=0.5u m=3
-xua ka NR VSS VSS sg13_lv_nmos w=1u l=2u m=3
-xcb tailb NC kb VSS sg13_lv_nmos w=2u l=0.5u m=3
-xub kb NR VSS VSS sg13_lv_nmos w=1u l=2u m=3
+* tails, three NR units a pair (7.5 uA)
+* No cascode: the pair's sources sit near 0.2 V at -40 C, where a cascode from
+* NC leaves the unit devices in triode. The sources do not follow VDD.
+* The units use m=3, so they share one mismatch draw, which overstates the tail spread slightly.
+xua taila NR VSS VSS sg13_lv_nmos w=1u l=2u m=3
+xub tailb NR VSS VSS sg13_lv_nmos w=1u l=2u m=3
 .ends atil_rect

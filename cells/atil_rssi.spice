@@ -1,5 +1,6 @@
 * ATIL RSSI amplifier, filter and intercept trim
-.subckt atil_rssi ISUM RSSI EN INT0 INT1 INT2 INT3 INT4 INT5 SLP0 SLP1 SLP2 SLP3 SLP4 NR NC VDD VSS
+.subckt atil_rssi ISUM VCAS RSSI EN INT0 INT1 INT2 INT3 INT4 INT5 SLP0 SLP1 SLP2 SLP3 SLP4 VCM NB NR NC VDD VSS
++ rdelta=146u rdrain=207u noff=15
 
 * buffer the enable
 xenbn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.2u
@@ -27,32 +28,38 @@ xdsn3 dsc NC ds3 VSS sg13_lv_nmos w=2u l=0.5u
 xdsu3 ds3 NR VSS VSS sg13_lv_nmos w=1u l=2u
 xdsn4 dsc NC ds4 VSS sg13_lv_nmos w=2u l=0.5u
 xdsu4 ds4 NR VSS VSS sg13_lv_nmos w=1u l=2u
-
-* Cascode the four stacks once more from NC. Their drains then sit near
-* 0.39 V instead of VDD minus a gate drop, so the offset current no longer
-* moves with supply. Wide for a small gate drop at slow.
 xdsx pgate NC dsc VSS sg13_lv_nmos w=20u l=0.5u
 
-* low-voltage cascode mirror, wide units for about 0.1 V of saturation each
-* because the outputs see only VDD minus 0.7 V at 1.08 V supply
+* mirror input with its drain near VREF
+* The outputs are single PMOS devices, because a cascode does not fit above
+* the summing node at 1.08 V. Holding the input drain at about the outputs'
+* drain level makes both follow VDD together, so the copies do not move with
+* supply. xpdx takes its gate from the reference replica's source node.
 xpdm pdx pgate VDD VDD sg13_lv_pmos w=8u l=2u m=4
-xpdc pgate PC pdx VDD sg13_lv_pmos w=8u l=0.5u m=4
+xpdx pdx vrs pgate VDD sg13_lv_pmos w=16u l=0.5u
 
-* cascode gate bias from one 2.5 uA stack
-xbsn PC NC bs1 VSS sg13_lv_nmos w=2u l=0.5u
-xbsu bs1 NR VSS VSS sg13_lv_nmos w=1u l=2u
-xbp PC PC VDD VDD sg13_lv_pmos w=2u l=2u
-
-* summing-node reference, 5 uA into 140 kOhm
-xrfm rfx pgate VDD VDD sg13_lv_pmos w=8u l=2u m=2
-xrfc VREF PC rfx VDD sg13_lv_pmos w=8u l=0.5u m=2
-xrref VREF VSS VSS rppd w=0.5u l=275.4u b=0
+* rectifier replica for the reference and the cascode line
+* Each branch copies a pair device at its rest current density (gate on VCM)
+* and a cascode above it, with a resistor drop between them. VREF sits the
+* drop above VCM, and VCAS places the pairs' drains the drop above their
+* sources, whatever the process and temperature do to the gate drops.
+xvrp VREF pgate VDD VDD sg13_lv_pmos w=8u l=2u
+xvrc VREF VREF vry VSS sg13_lv_nmos w=32u l=1u ng=4
+xvrr vry vrs VSS rppd w=0.5u l={rdelta} b=0
+xvrs VDD VCM vrs VSS sg13_lv_nmos w=10u l=0.15u
+xvrn vrs NR VSS VSS sg13_lv_nmos w=1u l=2u m=2
 xcref VREF VSS cap_cmim w=26u l=26u
 
-* fixed offset current, 14 units of 2.5 uA, cancels the rectifiers' 17 uA of
-* quiescent current and sets 0.25 V at 1 mV with the intercept code at 32
-xofm ofx pgate VDD VDD sg13_lv_pmos w=8u l=2u m=14
-xofc ISUM PC ofx VDD sg13_lv_pmos w=8u l=0.5u m=14
+xvcp VCAS pgate VDD VDD sg13_lv_pmos w=8u l=2u
+xvcc VCAS VCAS vcy VSS sg13_lv_nmos w=64u l=2u ng=4
+xvcr vcy vcs VSS rppd w=0.5u l={rdrain} b=0
+xvcs VDD VCM vcs VSS sg13_lv_nmos w=10u l=0.15u
+xvcn vcs NR VSS VSS sg13_lv_nmos w=1u l=2u m=2
+xccas VCAS VSS cap_cmim w=26u l=26u
+
+* offset current, cancels the rectifiers' rest current and sets 0.25 V at
+* 1 mV with the intercept code at 32
+xof ISUM pgate VDD VDD sg13_lv_pmos w=8u l=2u m={noff}
 
 * intercept reference, one cascoded stack into 34 units for a 73.5 nA step
 xlsn lsc NC ls1 VSS sg13_lv_nmos w=2u l=0.5u
@@ -62,7 +69,6 @@ xlpd PL PL VDD VDD sg13_lv_pmos w=1u l=4u m=34
 
 * power-down, lift the mirror gates
 xpupd pgate ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-xpupc PC ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xpupl PL ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 
 * intercept bits, steered into ISUM or dumped to VSS
