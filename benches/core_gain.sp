@@ -12,8 +12,9 @@ vref_supply VIREF 0 {vdd}
 iref VIREF IREF 10u
 ven EN 0 {vdd}
 
-* the transimpedance amplifier holds the summing node
-vsum ISUM 0 0.7
+* stand-ins for the RSSI block, which holds the summing node and the cascode line
+vsum ISUM 0 0.75
+vcas VCAS 0 0.83
 
 * 100 uV from the operating point through 5 kOhm a leg
 vamp AMP 0 100u
@@ -21,7 +22,7 @@ xsource INP INN AMP atil_source
 xload OUTP OUTN VDDL 0 atil_demod_load
 
 * core and its bias
-xcore INP INN OUTP OUTN ISUM VCM FS FSB NB NR NC VDD 0 atil_core
+xcore INP INN OUTP OUTN ISUM VCAS VCM FS FSB NB NR VDD 0 atil_core
 xbias EN IREF NB NR NC VCM FS FSB VDD 0 atil_bias
 
 .control

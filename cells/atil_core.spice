@@ -1,5 +1,5 @@
 * ATIL limiter and rectifier core
-.subckt atil_core INP INN OUTP OUTN ISUM VCM FS FSB NB NR NC VDD VSS
+.subckt atil_core INP INN OUTP OUTN ISUM VCAS VCM FS FSB NB NR VDD VSS
 
 * gain chain
 xs1 INP INN g1p g1n o1p o1n VCM FS FSB NB VDD VSS atil_stage
@@ -22,10 +22,10 @@ xr5p r5p VCM VSS rhigh w=0.5u l=250u b=0
 xr5n r5n VCM VSS rhigh w=0.5u l=250u b=0
 
 * rectifiers, each on the gate nodes after its stage
-xr0 r0p r0n ISUM NR NC VDD VSS atil_rect
-xr1 g2p g2n ISUM NR NC VDD VSS atil_rect
-xr2 g3p g3n ISUM NR NC VDD VSS atil_rect
-xr3 g4p g4n ISUM NR NC VDD VSS atil_rect
-xr4 g5p g5n ISUM NR NC VDD VSS atil_rect
-xr5 r5p r5n ISUM NR NC VDD VSS atil_rect
+xr0 r0p r0n ISUM VCAS NR VDD VSS atil_rect
+xr1 g2p g2n ISUM VCAS NR VDD VSS atil_rect
+xr2 g3p g3n ISUM VCAS NR VDD VSS atil_rect
+xr3 g4p g4n ISUM VCAS NR VDD VSS atil_rect
+xr4 g5p g5n ISUM VCAS NR VDD VSS atil_rect
+xr5 r5p r5n ISUM VCAS NR VDD VSS atil_rect
 .ends atil_core

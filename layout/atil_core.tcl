@@ -19,14 +19,11 @@ array set size {
     loss_load        {w 1    l 38.5  segments 2}
     tap_couple       {w 25.8 l 25.8}
     tap_bias         {w 0.5  l 250   segments 10}
-    rect_large       {w 32   l 0.5   ng 4 m 1 fingers 4}
-    rect_small       {w 8    l 0.5   ng 1 m 1 fingers 1}
-    rect_degen_large {w 4    l 4     segments 1}
-    rect_degen_small {w 1    l 4     segments 1}
-    rect_casc_large  {w 64   l 0.3   ng 8 m 1 fingers 8}
-    rect_casc_small  {w 16   l 0.3   ng 2 m 1 fingers 2}
-    rect_tail_casc   {w 2    l 0.5   ng 1 m 3 fingers 3}
-    rect_tail_source {w 1    l 2     ng 1 m 3 fingers 3}
+    rect_large       {w 32   l 0.2   ng 4 m 1 fingers 4}
+    rect_small       {w 8    l 0.2   ng 1 m 1 fingers 1}
+    rect_casc_large  {w 160  l 2     ng 8 m 1 fingers 8}
+    rect_casc_small  {w 40   l 2     ng 2 m 1 fingers 2}
+    rect_tail        {w 1    l 2     ng 1 m 3 fingers 3}
 }
 
 # drawing rules in um
@@ -286,21 +283,19 @@ proc couple {column row entry top bottom} {
 proc rectifier {column index in_p in_n} {
     set r r${index}_
     set devices [dict create \
-        a [list rect_large sg13_lv_nmos ${r}da $in_p ${r}sa1] \
-        b [list rect_small sg13_lv_nmos ${r}ea $in_n ${r}sa2] \
-        c [list rect_large sg13_lv_nmos ${r}db $in_n ${r}sb1] \
-        d [list rect_small sg13_lv_nmos ${r}eb $in_p ${r}sb2] \
+        a [list rect_large sg13_lv_nmos ${r}da $in_p ${r}taila] \
+        b [list rect_small sg13_lv_nmos ${r}ea $in_n ${r}taila] \
+        c [list rect_large sg13_lv_nmos ${r}db $in_n ${r}tailb] \
+        d [list rect_small sg13_lv_nmos ${r}eb $in_p ${r}tailb] \
         x [list rect_small sg13_lv_nmos VSS VSS VSS] \
-        k [list rect_casc_large sg13_lv_nmos VDD ISUM ${r}da] \
-        K [list rect_casc_large sg13_lv_nmos VDD ISUM ${r}db] \
-        l [list rect_casc_small sg13_lv_nmos ISUM ISUM ${r}ea] \
-        L [list rect_casc_small sg13_lv_nmos ISUM ISUM ${r}eb] \
-        u [list rect_tail_casc sg13_lv_nmos ${r}taila NC ${r}ka] \
-        U [list rect_tail_casc sg13_lv_nmos ${r}tailb NC ${r}kb] \
-        v [list rect_tail_source sg13_lv_nmos ${r}ka NR VSS] \
-        V [list rect_tail_source sg13_lv_nmos ${r}kb NR VSS]]
+        k [list rect_casc_large sg13_lv_nmos VDD VCAS ${r}da] \
+        K [list rect_casc_large sg13_lv_nmos VDD VCAS ${r}db] \
+        l [list rect_casc_small sg13_lv_nmos ISUM VCAS ${r}ea] \
+        L [list rect_casc_small sg13_lv_nmos ISUM VCAS ${r}eb] \
+        u [list rect_tail sg13_lv_nmos ${r}taila NR VSS] \
+        U [list rect_tail sg13_lv_nmos ${r}tailb NR VSS]]
 
-    # unbalanced pairs, the small device in the middle of its large one
+    # unbalanced pairs, the small device in the middle of its large one, then the tails
     set large [fingers rect_large]
     set a [repeat a [expr {$large / 2}]]
     set c [repeat c [expr {$large / 2}]]
@@ -309,22 +304,14 @@ proc rectifier {column index in_p in_n} {
     place $column 2 atil_ptap ${r}tie1 {T VSS}
     fingers_row $column 2 [list x {*}$c {*}[repeat d [fingers rect_small]] {*}$c x] $devices
     place $column 2 atil_ptap ${r}tie2 {T VSS}
-    interleave $column 2 rect_degen_large rppd [list [list ${r}ra1 ${r}sa1 ${r}taila] [list ${r}rb1 ${r}sb1 ${r}tailb]]
-    interleave $column 2 rect_degen_small rppd [list [list ${r}ra2 ${r}sa2 ${r}taila] [list ${r}rb2 ${r}sb2 ${r}tailb]]
+    fingers_row $column 2 [list {*}[repeat u [fingers rect_tail]] {*}[repeat U [fingers rect_tail]]] $devices
 
-    # cascodes
-    set casc [fingers rect_casc_large]
-    place $column 1 atil_ptap ${r}tie3 {T VSS}
-    fingers_row $column 1 [list {*}[repeat k $casc] {*}[repeat K $casc]] $devices
-    place $column 1 atil_ptap ${r}tie4 {T VSS}
-    fingers_row $column 1 [list {*}[repeat l [fingers rect_casc_small]] {*}[repeat L [fingers rect_casc_small]]] $devices
-    place $column 1 atil_ptap ${r}tie5 {T VSS}
-
-    # tails
-    place $column 0 atil_ptap ${r}tie6 {T VSS}
-    fingers_row $column 0 [list {*}[repeat u [fingers rect_tail_casc]] {*}[repeat U [fingers rect_tail_casc]]] $devices
-    fingers_row $column 0 [list {*}[repeat v [fingers rect_tail_source]] {*}[repeat V [fingers rect_tail_source]]] $devices
-    place $column 0 atil_ptap ${r}tie7 {T VSS}
+    # cascodes, one row for each pair
+    foreach {row big small} {1 k l 0 K L} {
+        place $column $row atil_ptap ${r}tie$big {T VSS}
+        fingers_row $column $row [list {*}[repeat $big [fingers rect_casc_large]] {*}[repeat $small [fingers rect_casc_small]]] $devices
+        place $column $row atil_ptap ${r}tie$small {T VSS}
+    }
 }
 
 proc loss {column} {

@@ -6,8 +6,8 @@
 # so straps from both sides never meet. Nets that use more than one channel join on
 # Metal4 spines; Metal5 and TopMetal1 belong to the capacitors.
 
-set ports {INP INN OUTP OUTN ISUM VCM FS FSB NB NR NC VDD VSS}
-set globals {VSS VDD VCM FS FSB NB NR NC ISUM}
+set ports {INP INN OUTP OUTN ISUM VCAS VCM FS FSB NB NR VDD VSS}
+set globals {VSS VDD VCM FS FSB NB NR VCAS ISUM}
 set column_gap 3.0
 set cap_stack 2.0
 set cap_channel 6.0
