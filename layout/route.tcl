@@ -1,11 +1,5 @@
 # ATIL core wiring in channels
 
-# Every pin leaves its row on a Metal2 strap to a Metal3 track in the channel above
-# (drains, sources, resistor tops) or below (gates, resistor bottoms). Each channel
-# keeps its lower tracks for the row below and its upper tracks for the row above,
-# so straps from both sides never meet. Nets that use more than one channel join on
-# Metal4 spines; Metal5 and TopMetal1 belong to the capacitors.
-
 set ports {INP INN OUTP OUTN ISUM VCAS VCM FS FSB NB NR VDD VSS}
 set globals {VSS VDD VCM FS FSB NB NR VCAS ISUM}
 set column_gap 3.0
@@ -26,6 +20,12 @@ foreach cap $caps {
         dict set row_width $key $width
     }
 }
+
+# Every pin leaves its row on a Metal2 strap to a Metal3 track in the channel above
+# (drains, sources, resistor tops) or below (gates, resistor bottoms). Each channel
+# keeps its lower tracks for the row below and its upper tracks for the row above,
+# so straps from both sides never meet. Nets that use more than one channel join on
+# Metal4 spines. Metal5 and TopMetal1 belong to the capacitors.
 
 # spine nets: any net in two channels or on a capacitor, and every port
 set where [dict create]
@@ -61,11 +61,11 @@ dict for {net places} $where {
     if {[llength $places] > 1 || [lsearch $ports $net] >= 0} {lappend spined $net}
 }
 
-# lanes: local spines at the right of their home column, over its devices and under
-# its capacitors where there is room, global ones right of the core
-# Lanes run from the P side's nets to the N side's, each gate node between its coupling's
-# driving net and the nets common to both sides, so that no spine of one phase runs beside
-# the other's. 13 fF between two gate spines cost 0.1 dB a stage.
+# lanes: local spines at the right of their home column, over its devices and under its
+# capacitors, global ones right of the core
+# The lanes run from the P side's nets to the N side's, each gate node between its
+# coupling's driving net and the nets common to both sides, so that no spine of one phase
+# runs beside the other's. 13 fF between two gate spines cost 0.1 dB a stage.
 set plates [dict create]
 foreach cap $caps {
     lassign $cap column row cell top bottom
