@@ -321,11 +321,15 @@ proc loss {column} {
         X [list loss_pair sg13_lv_nmos VSS VSS VSS] \
         T [list loss_tail sg13_lv_nmos l_sp NB VSS] \
         U [list loss_tail sg13_lv_nmos l_sn NB VSS]]
+
+    # pair between dummies, then the split tail
     place $column 3 atil_ptap l_tie0 {T VSS}
     fingers_row $column 3 {X A B X} $devices
     place $column 3 atil_ptap l_tie1 {T VSS}
     fingers_row $column 3 [list {*}[repeat T [fingers loss_tail]] {*}[repeat U [fingers loss_tail]]] $devices
     place $column 3 atil_ptap l_tie2 {T VSS}
+
+    # loads interleaved, then the degeneration
     interleave $column 4 loss_load rppd {{l_rlp VDD ln} {l_rln VDD lp}}
     interleave $column 4 loss_degen rppd {{l_rd l_sp l_sn}}
 }
