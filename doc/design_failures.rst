@@ -208,8 +208,8 @@ Vias with no room for their cuts
    TopVia1 needs an area of at least 0.62 um for its 0.42 um cut.
 
 Short Metal2 pads
-   Magic's DRC found 1968 Metal2 areas below 0.144 um2 at the joints of the
-   series resistors and at short straps, because the generator's resistor head
+   Magic's DRC found 1968 Metal2 minimum-area errors (0.144 um2) at the joints
+   of the series resistors and at short straps, because the generator's resistor head
    pad is 0.133 um2. The joints are drawn in Metal1 and Metal2, and every via
    pad is lengthened along its strap.
 
@@ -220,7 +220,7 @@ EXTBlock gaps between resistor segments
    build now merges EXTBlock over the whole core and closes gaps under 0.4 um.
 
 Via4 on a capacitor's bottom plate
-   Magic's rules refused five Via4 cuts (MIM.i) once the spines ran under the
+   Magic's rules refused four Via4 cuts (MIM.i) once the spines ran under the
    capacitors, because Via4 must not touch the bottom plate under the MIM.
    A bottom plate now reaches a spine under it through a Metal5 tab below the
    capacitor, or a spine beside it through a Metal5 strip.
@@ -245,8 +245,13 @@ Gain lost to the coupling capacitors' bottom plates
    The extracted core then read 48.55 dB at tt, 1.4 dB under the schematic.
    About 100 fF sat on each gate node behind its 3 pF coupling, mostly from the
    Metal5 bottom plate to the substrate and to the resistors under it, and
-   13 fF between the P and N gate spines side by side. The P and N spines now
+   13 fF between the P and N gate nodes, half of it from their spines side by
+   side. The P and N spines now
    stand apart, and Metal3 stripes under each bottom plate, tied to the top
    plate's net, carry most of the rest across the coupling, which gives
-   48.90 dB. The netlist puts the bottom plate on the gate node, and a coupling
-   with its bottom plate on the driving node would shed most of what remains.
+   48.90 dB, still 1.4 dB under the schematic at slow (46.74 dB against the
+   48 dB floor). The netlist puts the bottom plate on the gate node, and a
+   coupling with its bottom plate on the driving node would shed most of what
+   remains. With the rectifier and the re-centred bias cell of the other
+   branches (rssi 12e84d7, gain 8acb7a5) the extracted core reads 49.42 dB at
+   tt, 48.57 dB at slow and 50.10 dB at fast.

@@ -376,5 +376,7 @@ if {[info exists env(ATIL_DRC)]} {
     foreach {why boxes} [drc listall why] {dict incr seen $why [llength $boxes]; puts "  at [lindex $boxes 0]"}
     dict for {why count} $seen {puts "  $count: $why"}
 }
-puts "atil_core: [format %.1f $core_right] um by [format %.1f $core_top] um"
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts "atil_core: [format %.1f [expr {$x2 - $x1}]] um by [format %.1f [expr {$y2 - $y1}]] um"
 quit -noprompt

@@ -107,7 +107,6 @@ foreach net $globals {
     dict set spine_x $net [snap $lane]
     set lane [expr {$lane + $lane_pitch}]
 }
-set core_right [expr {$lane + 1.0}]
 
 # ---- pins in absolute x, row-relative y
 set pins {}
@@ -201,7 +200,6 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
         set y [expr {$y + [dict get $row_height $channel]}]
     }
 }
-set core_top $y
 proc track_y {channel side net} {
     global track_index channel_lo channel_hi pitch
     set t [dict get $track_index "$channel $side $net"]
