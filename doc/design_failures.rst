@@ -255,3 +255,11 @@ Gain lost to the coupling capacitors' bottom plates
    remains. With the rectifier and the re-centred bias cell of the other
    branches (rssi 12e84d7, gain 8acb7a5) the extracted core reads 49.42 dB at
    tt, 48.57 dB at slow and 50.10 dB at fast.
+
+Flatness over the limit at fast
+   On the extracted core the limiter read 1.53 dB of flatness at fast against
+   the 1.5 dB limit (1.22 dB on the schematic), because the gate nodes'
+   parasitics took 0.95 dB of gain and the 2 mV output fell to 0.407 V under a
+   limited level of 0.485 V. The channel tracks now stand 1.2 um apart in
+   place of 0.8 um, which gives 0.06 dB back at fast and makes the core 24 um
+   taller.

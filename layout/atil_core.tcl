@@ -30,7 +30,7 @@ array set size {
 set gap 0.5
 set strap 0.2
 set pad 0.3
-set pitch 0.8
+set pitch 1.2
 set lane_pitch 1.6
 set channel_margin 0.6
 set shield_pitch 9.0
