@@ -260,6 +260,8 @@ Flatness over the limit at fast
    On the extracted core the limiter read 1.53 dB of flatness at fast against
    the 1.5 dB limit (1.22 dB on the schematic), because the gate nodes'
    parasitics took 0.95 dB of gain and the 2 mV output fell to 0.407 V under a
-   limited level of 0.485 V. The channel tracks now stand 1.2 um apart in
-   place of 0.8 um, which gives 0.06 dB back at fast and makes the core 24 um
-   taller.
+   limited level of 0.485 V. The channel tracks now stand 1.6 um apart in
+   place of 0.8 um and the spines 2.4 um in place of 1.6 um, which gives
+   0.12 dB of core gain back at fast and 1.48 dB of flatness, with the core
+   45 um taller. The margin is 0.015 dB, so the gain at fast should rise when
+   the chain is next re-centred.

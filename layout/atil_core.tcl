@@ -30,8 +30,8 @@ array set size {
 set gap 0.5
 set strap 0.2
 set pad 0.3
-set pitch 1.2
-set lane_pitch 1.6
+set pitch 1.6
+set lane_pitch 2.4
 set channel_margin 0.6
 set shield_pitch 9.0
 
