@@ -253,7 +253,7 @@ Gain lost to the coupling capacitors' bottom plates
    48 dB floor). The netlist puts the bottom plate on the gate node, and a
    coupling with its bottom plate on the driving node would shed most of what
    remains. With the rectifier and the re-centred bias cell of the other
-   branches (rssi 12e84d7, gain 8acb7a5) the extracted core reads 49.42 dB at
+   branches (rssi 12e84d7, gain 8acb7a5) the extracted core read 49.42 dB at
    tt, 48.57 dB at slow and 50.10 dB at fast.
 
 Flatness over the limit at fast
@@ -263,5 +263,6 @@ Flatness over the limit at fast
    limited level of 0.485 V. The channel tracks now stand 1.6 um apart in
    place of 0.8 um and the spines 2.4 um in place of 1.6 um, which gives
    0.12 dB of core gain back at fast and 1.48 dB of flatness, with the core
-   45 um taller. The margin is 0.015 dB, so the gain at fast should rise when
+   45 um taller. The core then reads 49.54 dB at tt, 48.68 dB at slow and
+   50.22 dB at fast. The margin is 0.015 dB, so the gain at fast should rise when
    the chain is next re-centred.
