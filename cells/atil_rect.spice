@@ -2,7 +2,7 @@
 .subckt atil_rect INP INN IOUT VCAS NR VDD VSS wsm=8u lp=0.2u wcas=40u
 
 * unbalanced pair a, 4:1, large device on INP
-* Both devices run at an inversion coefficient near 0.1 at rest, so the tap
+* Both devices run at an inversion coefficient near 0.06 at rest, so the tap
 * centre is a fixed multiple of nUT. No degeneration, for the same reason.
 xa1 da INP taila VSS sg13_lv_nmos w={4*wsm} l={lp} ng=4
 xa2 ea INN taila VSS sg13_lv_nmos w={wsm} l={lp}
