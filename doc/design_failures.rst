@@ -329,3 +329,89 @@ Rectifier quiescent current follows the supply
    rest current from 17.8 uA to 16.9 uA; both sides 2 um long at equal current
    density, 0.155 uA. A second cascode on the large side needs a gate line
    above VCAS, which does not fit at 1.08 V.
+
+Core layout
+-----------
+
+These were met while layout/atil_core.tcl was brought to a clean
+`signoff run signoff/atil_core.toml`.
+
+Coupling capacitors clamped by the generator
+   The kit's cap_cmim generator clamps w and l to 30 um, so a 44.7 um
+   capacitor came out at 30 um without an error. Splitting it into parallel
+   pieces is no way out, because LVS adds the perimeters of parallel MIM
+   capacitors and compares them within 1%. The script lifts the generator's
+   wmax and lmax and draws each coupling as one square.
+
+Instances lost to repeated names
+   The first extraction found 18 merged MOS devices against 101 in the
+   schematic. Fingers of every column were placed under the same names, and
+   each later placement replaced the earlier one in the script's own table, so
+   most instances never reached the layout. Every instance name now carries
+   its column, row and a running count, and a repeated name stops the script.
+
+Vias with no room for their cuts
+   Magic wrote no cut for 313 via areas, whose edges had been rounded to the
+   grid one by one and came out 5 nm under the 0.2 um that a cut and its
+   border need. Centres are now snapped before the half widths are added.
+   TopVia1 needs an area of at least 0.62 um for its 0.42 um cut.
+
+Short Metal2 pads
+   Magic's DRC found 1968 Metal2 minimum-area errors (0.144 um2) at the joints
+   of the series resistors and at short straps, because the generator's resistor head
+   pad is 0.133 um2. The joints are drawn in Metal1 and Metal2, and every via
+   pad is lengthened along its strap.
+
+EXTBlock gaps between resistor segments
+   The KLayout deck gave 364 EXTB.b errors (space or notch under 0.31 um)
+   once EXTBlock was added over each resistor's pSD, because neighbouring
+   segments stand 0.5 um apart with pSD that reaches over most of the gap. The
+   build now merges EXTBlock over the whole core and closes gaps under 0.4 um.
+
+Via4 on a capacitor's bottom plate
+   Magic's rules refused four Via4 cuts (MIM.i) once the spines ran under the
+   capacitors, because Via4 must not touch the bottom plate under the MIM.
+   A bottom plate now reaches a spine under it through a Metal5 tab below the
+   capacitor, or a spine beside it through a Metal5 strip.
+
+Extracted core simulated 60 times slower
+   The first gain run on the extracted core took 307 s for 0.5 us, against
+   2.8 s on the schematic. Magic gives each of the 406 resistor bodies a node of
+   its own, which the extraction holds to ground through 1e15 Ohm alone, and
+   the coupling capacitance on those nodes (to the plates above, the spines
+   and the neighbouring segments) stalled the solver. With 1e12 Ohm from every
+   node to ground (rshunt in the [spice] options, about 1 pA a node) the same
+   run takes 5.6 s.
+
+Tail current 16% high in the extracted core
+   The first core_gain run on the extracted core read 53.1 dB at tt against
+   49.9 dB on the schematic. The stage tail had been drawn as two fingers of
+   8 um where the netlist has four copies of the 4 um NB reference, and the
+   wider fingers passed 16% more current in weak inversion. Every mirror device
+   is now drawn with the finger width of its reference.
+
+Gain lost to the coupling capacitors' bottom plates
+   The extracted core then read 48.55 dB at tt, 1.4 dB under the schematic.
+   About 100 fF sat on each gate node behind its 3 pF coupling, mostly from the
+   Metal5 bottom plate to the substrate and to the resistors under it, and
+   13 fF between the P and N gate nodes, half of it from their spines side by
+   side. The P and N spines now
+   stand apart, and Metal3 stripes under each bottom plate, tied to the top
+   plate's net, carry most of the rest across the coupling, which gives
+   48.90 dB, still 1.4 dB under the schematic at slow (46.74 dB against the
+   48 dB floor). The netlist puts the bottom plate on the gate node, and a
+   coupling with its bottom plate on the driving node would shed most of what
+   remains. With the rectifier and the re-centred bias cell of the other
+   branches (rssi 12e84d7, gain 8acb7a5) the extracted core read 49.42 dB at
+   tt, 48.57 dB at slow and 50.10 dB at fast.
+
+Flatness over the limit at fast
+   On the extracted core the limiter read 1.53 dB of flatness at fast against
+   the 1.5 dB limit (1.22 dB on the schematic), because the gate nodes'
+   parasitics took 0.95 dB of gain and the 2 mV output fell to 0.407 V under a
+   limited level of 0.485 V. The channel tracks now stand 1.6 um apart in
+   place of 0.8 um and the spines 2.4 um in place of 1.6 um, which gives
+   0.12 dB of core gain back at fast and 1.48 dB of flatness, with the core
+   45 um taller. The core then reads 49.54 dB at tt, 48.68 dB at slow and
+   50.22 dB at fast. The margin is 0.015 dB, so the gain at fast should rise when
+   the chain is next re-centred.
