@@ -95,3 +95,112 @@ by the design and the bench or test that covers it. A bench named here runs in
      - The ``duty`` bench keeps 5 mV on for 45 us, three coupling time
        constants of the slow corner, before it measures four periods.
      - ``duty`` bench, 30 fixed-seed mismatch samples at tt: 49.55 to 50.55%.
+
+Second round
+------------
+
+After the first transistor cut the plan's sections on the rectifiers, the RSSI,
+the gain chain and the layout were revised from measured figures and reviewed
+again from the plan, the first-cut circuits and those figures. The findings and
+the crossed corners are below. Rows named here are the project's own in
+``signoff/atil.toml`` unless they are locked, and a row that still fails stands
+in ``signoff/pending`` with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R9
+     - Codes trimmed at 27 C and judged at 85 C at tt: rectifier pairs in
+       moderate inversion on constant tails move the intercept by -4 dB hot and
+       +2.8 dB cold, and the trimmed error reaches 4.4 to 6.4 dB (14.8 dB at
+       fast and 85 C).
+     - high
+     - Rectifier pairs without degeneration at an inversion coefficient near
+       0.06, so the tap ladder moves with absolute temperature, and a PTAT
+       current from the NB line into ISUM as the temperature term.
+     - ``rssi_drift`` bench at every corner (RSSI change at 1, 3, 10, 30 and
+       100 mV from 27 C to -40 C and 85 C, codes 16 and 32) with the row
+       ``rssi_temp_drift`` (0.5 dB); the locked ``rssi_trimmed``; the row
+       ``rssi_trimmed_mismatch`` (10 samples at tt, each trimmed at 27 C and
+       judged at -40 C and 85 C).
+   * - R10
+     - Fast, 27 C: slope code 28 of 31 and the intercept code clamped at 0;
+       slow clamps at 63. VREF was 5 uA through rppd and spread 70 mV each way.
+     - high
+     - VREF from a replica of the rectifier pair and cascode stack gated by
+       VCM; slope and intercept centred at mid codes at tt.
+     - Rows ``slope_code`` (4 to 27) and ``intercept_code`` (8 to 55) on the
+       codes that ``rssi_trim`` prints at every corner.
+   * - R11
+     - ss, 85 C, 1.08 V: a cascoded PMOS source above ISUM and the rectifier's
+       cascode gated from ISUM do not both fit, so ISUM sat 30 to 37 mV under
+       VREF and the zero-input RSSI rose to 0.44 V.
+     - high
+     - Single 8 um long PMOS sources above ISUM with a regulated gate, and the
+       rectifier cascodes on a fixed line (VCAS) from a second replica.
+     - Row ``isum_regulation`` (2 mV) on the ``rssi_drift`` bench at every
+       corner; the crossing ss, wcs, 85 C, 1.08 V in doc/crossings.rst.
+   * - R12
+     - tt, trimmed at 1.2 V: the RSSI read 17 mV apart at 1.08 V and 1.32 V.
+     - medium
+     - Rectifier cascodes on the fixed VCAS line, sources above ISUM whose
+       mirror input is held near VREF.
+     - The locked ``rssi_trimmed`` at 1.08 V and 1.32 V; row ``isum_supply``
+       on the ``isum`` block bench.
+   * - R13
+     - Slow: chain gain 48.09 dB against 48 dB before layout, and about
+       0.5 dB lower at ss, 85 C, 1.08 V.
+     - medium
+     - Constant-gm core moved into weak inversion with long mirror devices,
+       which cut the gain's supply spread.
+     - ``gain`` at every corner on the extracted core; rows ``gain_slow_hot``
+       and ``gain_fast_low_supply`` for the two crossings that a locked corner
+       reaches; the core row ``core_gain`` in ``signoff/atil_core.toml``;
+       ``make crossings``.
+   * - R14
+     - tt, 1 mV: the chain gain falls 0.82 dB at 85 C and 0.34 dB at -40 C,
+       which tilts the RSSI line.
+     - medium
+     - Not fixed yet. The pairs' output conductance grows as their drain
+       voltage shrinks hot and at low supply.
+     - Row ``gain_drift`` (0.2 dB) on the ``rssi_drift`` bench at every
+       corner.
+   * - R15
+     - ss, -40 C: a compensation current scaled by RF and by the rppd spread
+       gives 0.30 mV/K against 0.358 mV/K.
+     - medium
+     - The PTAT current comes from the NB line of the constant-gm core on rppd
+       and part of the feedback string is rhigh, so the term follows the
+       transimpedance's own spread.
+     - ``rssi_drift`` bench at slow and fast.
+   * - R16
+     - 85 C: a gm/ID bar of 25 /V for the rectifier pairs is above the
+       weak-inversion ceiling, and chasing it widens the gates behind the
+       couplings.
+     - medium
+     - The bar is an inversion coefficient near 0.06. The rectifier loads each
+       gate node with 40.8 fF (ac at 2 MHz, tt), against 63.0 fF before.
+     - ``stage`` block bench; ``gain`` at every corner on the extracted core.
+   * - R17
+     - Every drawn resistor: Magic writes rppd and rhigh without EXTBlock and
+       rhigh without nSD, so the KLayout deck flags them all.
+     - medium
+     - ``layout/finish.py`` adds both layers to the GDS that Magic writes, and
+       the layout key names the finished GDS.
+     - ``signoff run signoff/atil_core.toml`` (drc).
+   * - C1
+     - Crossings of process, passives, temperature and supply that the locked
+       corners leave out.
+     - medium
+     - Each block's short bench runs once at eleven crossings. Only the chain
+       gain fails, at five of them (46.4 to 52.7 dB). Two of those crossings
+       lie on a locked corner's process and passives and became rows; three
+       pair ss devices with bcs passives or ff devices with wcs passives and
+       stand in ``signoff/pending``.
+     - ``make crossings``, outside CI, which writes doc/crossings.rst.
