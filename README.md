@@ -75,19 +75,22 @@ The fast-settle switches release the couplings at the end of the wake-up pulse w
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: atil_stage, atil_loss, atil_rect and atil_core (the signal chain), atil_bias, atil_tia, atil_rfb and atil_rssi (the RSSI path), atil_top |
-| benches/ | ngspice testbenches, one for each locked bench name, block benches, and the fixtures in benches/lib/ (source, demodulator load, top-level harness) |
-| atil/ | measurement code (fundamental by DFT over whole periods, duty cycle, settling), the production trim procedure and the demonstration |
-| signoff/ | the sign-off configuration atil.toml, the locked limits atil.limits.toml and the list of open items, pending |
-| tests/ | pytest tests of the measurement and trim code, and planted faults in tests/faults/ |
-| doc/ | design review, design failures, and doc/demo_tt.png, which `make demo` writes |
+| layout/ | atil_core.tcl, which draws the core in Magic from the kit's device generators, its wiring script route.tcl, and finish.py, which adds the resistor layers that Magic leaves out and writes the layout plot |
+| benches/ | ngspice testbenches, one for each locked bench name, block benches, the drift and core benches, the crossings configuration, and the fixtures in benches/lib/ (source, demodulator load, top-level harness) |
+| atil/ | measurement code (fundamental by DFT over whole periods, duty cycle, settling), the production trim procedure, the crossings runner and the demonstration |
+| signoff/ | the sign-off configurations atil.toml (the macro) and atil_core.toml (the drawn core), the locked limits atil.limits.toml and the list of open items, pending |
+| tests/ | pytest tests of the measurement, trim and crossings code, and planted faults in tests/faults/ |
+| doc/ | design review, design failures, the crossings record doc/crossings.rst, doc/demo_tt.png (`make demo`) and doc/atil_core_layout.png (`make layout`) |
 
 ## Using it
 
-You need the machine's tools where they lie: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and the `signoff` command. Python packages are pinned in requirements.txt (`python3 -m pip install -r requirements.txt`).
+You need the machine's tools where they lie: ngspice 45, Magic, Netgen, KLayout (its Python module in `$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and the `signoff` command. Python packages are pinned in requirements.txt (`python3 -m pip install -r requirements.txt`).
 
 | command | what it does |
 |---|---|
-| `make check` | runs pytest and `signoff run` on every configuration in signoff/; this is the test command that CI runs |
+| `make check` | builds the core's layout, then runs pytest and `signoff run` on every configuration in signoff/; this is the test command that CI runs |
+| `make layout` | draws atil_core in Magic into build/layout/atil_core.gds and writes doc/atil_core_layout.png |
+| `make crossings` | runs the block benches at the crossings of process, passives, temperature and supply, outside CI, and writes doc/crossings.rst |
 | `make demo` | simulates the macro at tt for 1, 10 and 100 mV and writes doc/demo_tt.png |
 | `make sim BENCH=gain CORNER=tt` | runs one bench at one corner while you design |
 
