@@ -3,7 +3,7 @@
 * supply and bias
 vdd vdd 0 {vdd}
 ven EN 0 {vdd}
-vref VREF 0 0.63
+vref VREF 0 0.67
 biref 0 NR I = 10u
 xbu1 bs1 NR 0 0 sg13_lv_nmos w=1u l=2u
 xbc1 NR NC bs1 0 sg13_lv_nmos w=2u l=0.5u
@@ -17,7 +17,7 @@ bnc NC 0 V = v(NR) + 0.25
 
 * Start the operating point near its solution, because gmin and source
 * stepping both fail at slow with the loop closed through the 1 TH break.
-.nodeset v(AOUT)=0.45 v(FB)=0.45 v(SENSE)=0.63 v(ISUM)=0.68 v(NR)=0.47 v(NC)=0.72
+.nodeset v(AOUT)=0.45 v(FB)=0.45 v(SENSE)=0.67 v(ISUM)=0.72 v(NR)=0.47 v(NC)=0.72
 
 * summing node: net DC current of DAC and rectifiers, their capacitance
 * (rectifiers 0.5 pF, DAC output devices 0.35 pF from an ac run of them alone)
@@ -85,7 +85,7 @@ foreach code 0 15 16 31
   set level4 = $&level4
 
   * net current that puts the output at 0.25 V (1 mV) at this code
-  let ilow = (0.63 - 0.25)/(27e3*(0.784 + 0.0135*$code))
+  let ilow = (0.67 - 0.25)/(27e3*(0.784 + 0.0135*$code))
   set ilow = $&ilow
   foreach inet $ilow -5.6e-6
     alter vslp0 dc = $level0

@@ -1,6 +1,6 @@
 * ATIL RSSI amplifier, filter and intercept trim
 .subckt atil_rssi ISUM VCAS RSSI EN INT0 INT1 INT2 INT3 INT4 INT5 SLP0 SLP1 SLP2 SLP3 SLP4 VCM NB NR NC VDD VSS
-+ rdelta=81u rdrain=207u noff=44 nptat=7
++ rdelta=106u rdrain=160u noff=46 nptat=7
 
 * buffer the enable
 xenbn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.2u
@@ -45,6 +45,11 @@ xpdx pdx vrs pgate VDD sg13_lv_pmos w=16u l=0.5u ng=2
 * whatever the process and temperature do to the gate drops. The
 * replica pair devices are cascoded from VCAS as in the rectifier, because
 * their short channel otherwise passes VDD on to VREF.
+* rdelta and rdrain share the headroom of the summing node. The offset source
+* above it runs out at zero input, where ISUM sits up to 0.1 V above VREF
+* through the unsensed end of the feedback string, and the rectifier cascodes
+* run out at full signal. Both keep at least 50 mV at ss, 1.08 V and zero
+* input from -40 C to 85 C.
 xvrp VREF pgate VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 xvrc VREF VREF vry VSS sg13_lv_nmos w=60u l=2u ng=3
 xvrr vry vrs VSS rppd w=0.5u l={rdelta} b=0
