@@ -194,6 +194,23 @@ Amplifier output sink too small for the ripple
    which gives 1.1 to 2.0 mV at tt and at ss, 85 C, 1.08 V (hand runs at 10 mV,
    schematic).
 
+Sensed summing point off VREF
+   The sensed tap sat up to 4.6 mV from VREF at tt, 5.9 mV at slow and 3.6 mV
+   at fast between 1 and 100 mV (rssi_drift, schematic), largest at 30 mV
+   with the output mid-range. The tap itself carries no current. The 4 MHz
+   ripple does not set the error either: 10 pF from ISUM to VSS halved the
+   ripple at the sensed tap (23 to 13 mV peak to peak at 30 mV) and left the
+   error at 3.1 mV (hand runs of the macro at tt, 27 C, mid codes). The error
+   came from the output stage. xm5 carries the 50 uA sink less the feedback
+   current, 30 to 50 uA from 1 to 100 mV, while the mirror at a third of xm5
+   balanced it near 16 uA, so the input pair had to hold xm5's gate away from
+   the mirror diode. With the mirror cut to 6 um the error fell to -0.70 mV at
+   30 mV and 0.84 mV at 1 mV, but the lower diode left the input device xm1
+   24 mV of saturation margin at ss, 85 C, 1.08 V. xm5 is now 128 um in 16
+   fingers with the mirror unchanged, which gives -0.46 mV and 0.65 mV there
+   and keeps 78 mV on xm1. rssi_drift reads 1.13 mV at tt, 1.52 mV at slow and
+   1.16 mV at fast, and rssi_loop 81.0, 82.8 and 78.5 degrees.
+
 Slope code without effect next to code 16
    With offset and temperature-term sources of single 2 um PMOS devices, the
    summing node's move with the code (up to 0.1 V through the unsensed end of
@@ -280,19 +297,63 @@ Chain gain outside the limits at crossings
    gain_crossings in signoff/pending.
 
 Summing node above the sources at ss, 85 C and 1.08 V
-   The rectifier's stack needs its summing node at least its common source
-   plus half the limited level plus two saturation voltages and their margins,
-   about 0.36 V above the pairs' sources, while the PMOS sources above need
-   about 0.18 V below VDD. At ss, 85 C and 1.08 V the two bounds meet. With a
-   300 mV input the small devices' cascodes of rect0, rect3 and rect5 are
-   0.10 V to 0.11 V short of saturation at the peaks there and 0.075 V short
-   at tt, 27 C, while the pairs keep -0.01 V to 0.06 V and the offset source
-   keeps 0.22 V (hand runs at mid codes, schematic). The trimmed error there
-   is 2.86 dB (rssi_trim at slow, 85 C, 1.08 V, schematic). VREF was lowered
-   to about VCM while the amplifier's output device was still one wide finger
-   (see above). With that fixed, about 60 mV of VREF and 30 mV less on VCAS
-   would share the margin out, and a lower rectifier common mode would close
-   the case.
+   The rectifier's small side needs its summing node at least its common
+   source plus half the limited level plus two saturation voltages and their
+   margins, while the offset, temperature-term and intercept sources above it
+   need their saturation voltage and margin below VDD. At zero input ISUM sits
+   up to 0.1 V above VREF, because the amplifier senses a tap and the net
+   current flows through the unsensed end of the string, and at 300 mV it
+   sits about 30 mV below VREF.
+
+   The margins below come from a hand-run probe of the macro at mid codes
+   (schematic). It holds zero input for 8 us and then 300 mV for 6 us, and
+   takes VDS minus VDSAT (the model's vdss) of every rectifier device, of the
+   sources above ISUM and of the amplifier over the last 2 us of each level.
+   At 300 mV a device counts only while it carries at least half its
+   zero-input current, because a device that the signal turns off needs no
+   margin. The figures are the smallest over the six rectifiers. The
+   temperature-term source reads within 1 mV of the offset source, and the
+   intercept source at least 15 mV more.
+
+   ====================================  =========  ========  =======  =======  ======
+   run, ss and 1.08 V                    offset     small     small    pair     large
+                                         source     cascode   device   tail     device
+   ====================================  =========  ========  =======  =======  ======
+   before, 85 C, zero input              94 mV      -21 mV    162 mV   189 mV   172 mV
+   before, 85 C, 300 mV                  216 mV     -123 mV   -12 mV   179 mV   18 mV
+   attempt 1, 85 C, zero input           46 mV      67 mV     126 mV   186 mV   133 mV
+   attempt 1, 85 C, 300 mV               163 mV     -71 mV    -39 mV   176 mV   -21 mV
+   attempt 2, 85 C, zero input           53 mV      83 mV     104 mV   185 mV   112 mV
+   attempt 2, 85 C, 300 mV               171 mV     -57 mV    -59 mV   174 mV   -41 mV
+   attempt 2, -40 C, zero input          208 mV     198 mV    139 mV   79 mV    146 mV
+   attempt 2, -40 C, 300 mV              325 mV     75 mV     31 mV    72 mV    45 mV
+   attempt 3, 85 C, zero input           58 mV      79 mV     104 mV   185 mV   112 mV
+   attempt 3, 85 C, 300 mV               176 mV     -61 mV    -59 mV   174 mV   -41 mV
+   ====================================  =========  ========  =======  =======  ======
+
+   Attempt 1 raised VREF by 45 mV (rdelta from 81 um to 112 um) and lowered
+   VCAS by 47 mV (rdrain from 207 um to 176 um), with two more offset fingers
+   to hold the RSSI at 1 mV. At zero input the offset source fell to 46 mV.
+   Attempt 2 raises VREF by 37 mV and lowers VCAS by 64 mV (rdelta 106 um,
+   rdrain 160 um), which gives every stacked device at least 52 mV at zero
+   input from -40 C to 85 C at ss and 1.08 V, and splits the shortfall at
+   300 mV and 85 C evenly between the small cascode and the small device.
+   The amplifier's output stage was rebalanced at the same time (see
+   "Sensed summing point off VREF"), which changes none of these margins by
+   more than 1 mV at 85 C. Attempt 3 raised VREF by 4 mV less (rdelta 103 um) to give
+   the offset source more room. The trimmed error at slow, 85 C, 1.08 V rose
+   from 2.07 dB to 2.49 dB (rssi_trim, schematic), because VREF's resistor
+   drop is part of the temperature term, and the intercept code stayed at 63.
+   Attempt 2 is in the circuit.
+
+   At 300 mV the sum of the small cascode's and small device's margins stays
+   between -110 mV and -120 mV at 85 C whatever the split, because the common source rises
+   with the input peak while ISUM is capped by the offset source at zero
+   input. Shorting a tap nearer the sensed one to ISUM at more codes would
+   lower the zero-input rise of ISUM, but by estimate the two series PMOS
+   switches that the decoding needs (about 1 kOhm each at slow) leave that
+   rise above 75% of its present value at code 16, so it was not built. A
+   lower rectifier common mode (VCM in the bias cell) would close the case.
 
 Reference follows VCM over process and supply
    VREF is VCM plus a resistor drop, so VCM's spread (0.608 V at ff to 0.687 V
