@@ -200,16 +200,18 @@ Sensed summing point off VREF
    with the output mid-range. The tap itself carries no current. The 4 MHz
    ripple does not set the error either: 10 pF from ISUM to VSS halved the
    ripple at the sensed tap (23 to 13 mV peak to peak at 30 mV) and left the
-   error at 3.1 mV (hand runs of the macro at tt, 27 C, mid codes). The error
+   error at 3.1 mV (hand runs of the macro at tt, 27 C, mid codes, with the
+   reference of attempt 1 under "Summing node above the sources"). The error
    came from the output stage. xm5 carries the 50 uA sink less the feedback
    current, 30 to 50 uA from 1 to 100 mV, while the mirror at a third of xm5
    balanced it near 16 uA, so the input pair had to hold xm5's gate away from
    the mirror diode. With the mirror cut to 6 um the error fell to -0.70 mV at
    30 mV and 0.84 mV at 1 mV, but the lower diode left the input device xm1
    24 mV of saturation margin at ss, 85 C, 1.08 V. xm5 is now 128 um in 16
-   fingers with the mirror unchanged, which gives -0.46 mV and 0.65 mV there
-   and keeps 78 mV on xm1. rssi_drift reads 1.13 mV at tt, 1.52 mV at slow and
-   1.16 mV at fast, and rssi_loop 81.0, 82.8 and 78.5 degrees.
+   fingers with the mirror unchanged, which gives -0.46 mV at 30 mV and
+   0.65 mV at 1 mV at tt, and keeps 78 mV on xm1 at ss, 85 C, 1.08 V.
+   rssi_drift reads 1.13 mV at tt, 1.52 mV at slow and 1.16 mV at fast, and
+   rssi_loop 81.0, 82.8 and 78.5 degrees.
 
 Slope code without effect next to code 16
    With offset and temperature-term sources of single 2 um PMOS devices, the
@@ -316,7 +318,7 @@ Summing node above the sources at ss, 85 C and 1.08 V
    intercept source at least 15 mV more.
 
    ====================================  =========  ========  =======  =======  ======
-   run, ss and 1.08 V                    offset     small     small    pair     large
+   run, ss and 1.08 V unless named       offset     small     small    pair     large
                                          source     cascode   device   tail     device
    ====================================  =========  ========  =======  =======  ======
    before, 85 C, zero input              94 mV      -21 mV    162 mV   189 mV   172 mV
@@ -327,6 +329,8 @@ Summing node above the sources at ss, 85 C and 1.08 V
    attempt 2, 85 C, 300 mV               171 mV     -57 mV    -59 mV   174 mV   -41 mV
    attempt 2, -40 C, zero input          208 mV     198 mV    139 mV   79 mV    146 mV
    attempt 2, -40 C, 300 mV              325 mV     75 mV     31 mV    72 mV    45 mV
+   attempt 2, tt, 27 C, 1.2 V, zero      290 mV     101 mV    94 mV    151 mV   104 mV
+   attempt 2, tt, 27 C, 1.2 V, 300 mV    403 mV     -26 mV    -46 mV   141 mV   -29 mV
    attempt 3, 85 C, zero input           58 mV      79 mV     104 mV   185 mV   112 mV
    attempt 3, 85 C, 300 mV               176 mV     -61 mV    -59 mV   174 mV   -41 mV
    ====================================  =========  ========  =======  =======  ======
@@ -349,7 +353,10 @@ Summing node above the sources at ss, 85 C and 1.08 V
    At 300 mV the sum of the small cascode's and small device's margins stays
    between -110 mV and -120 mV at 85 C whatever the split, because the common source rises
    with the input peak while ISUM is capped by the offset source at zero
-   input. Shorting a tap nearer the sensed one to ISUM at more codes would
+   input. At tt, 27 C and 1.2 V the sum is -72 mV while the offset source
+   keeps 290 mV, because VREF follows VCM and not VDD, and a VREF that took
+   part of VDD would bring the supply back into the RSSI. Shorting a tap
+   nearer the sensed one to ISUM at more codes would
    lower the zero-input rise of ISUM, but by estimate the two series PMOS
    switches that the decoding needs (about 1 kOhm each at slow) leave that
    rise above 75% of its present value at code 16, so it was not built. A
