@@ -210,7 +210,8 @@ Sensed summing point off VREF
    24 mV of saturation margin at ss, 85 C, 1.08 V. xm5 is now 128 um in 16
    fingers with the mirror unchanged, which gives -0.46 mV at 30 mV and
    0.65 mV at 1 mV at tt, and keeps 78 mV on xm1 at ss, 85 C, 1.08 V.
-   rssi_drift reads 1.13 mV at tt, 1.52 mV at slow and 1.16 mV at fast, and
+   rssi_drift reads 1.13 mV at tt, 1.52 mV at slow and 1.16 mV at fast on the
+   schematic and 1.20, 1.51 and 1.21 mV with the extracted core, and
    rssi_loop 81.0, 82.8 and 78.5 degrees.
 
 Slope code without effect next to code 16
