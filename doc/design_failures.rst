@@ -264,6 +264,68 @@ Chain gain drifts with temperature
    curvature of the pairs' gm/ID times temperature leaves about 0.4 dB over
    the chain even when the slope is cancelled.
 
+Chain gain follows the supply
+   On the extracted core the gain bench reads 49.54 dB at tt, 47.90 dB at tt
+   and 1.08 V, 46.99 dB at slow and 85 C, and 46.55 dB at fast and 1.08 V,
+   where the fast corner reads 50.22 dB at 1.32 V. In a hand-run probe of
+   atil_bias driving one atil_stage at 2 MHz (tt, schematic), a stage loses
+   0.31 dB for each 0.12 V of supply at 27 C and 0.37 dB at 85 C. At 27 C
+   that is 2% of gain from the pair's output conductance, 1% from its gm/ID
+   and 0.65% from the core current. The pairs' drains hang from VDD through
+   the loads while their sources sit a gate drop below VCM, so the pair's
+   drain-source voltage takes every change of the supply. Its output
+   conductance stays near ID/1 V for lengths from 0.3 um to 0.5 um (22.3 uS
+   and 20.5 uS at 1.08 V). VCM reads 0.6497, 0.6525 and 0.6548 V at 1.08,
+   1.2 and 1.32 V in the same probe, of which the reference string's current
+   gives about 2 mV per 0.12 V and the NB gate drop under 1 mV.
+
+   Six attempts were measured, and none of them is in the circuit:
+
+   - NB line compensated by a resistor. A current of VDD less a gate drop
+     through 349 kOhm of rppd was taken from the NB diode, narrowed to
+     3.14 um so that the tails kept their current. One stage read 9.94, 10.02
+     and 10.02 dB at 1.08, 1.2 and 1.32 V, against 9.94, 10.25 and 10.52 dB,
+     but 9.50 dB at -40 C and 1.2 V against 10.26 dB, because the subtracted
+     current does not scale with absolute temperature as the core's does
+     (probe, tt).
+   - NB line compensated by a replica of the pairs' drain-induced barrier
+     lowering. A 0.3 um NMOS copy of a core mirror output, with its drain a
+     PMOS gate drop below VDD, took 2.7 uA from the NB diode (2.92 um). The
+     gain bench read 50.42 dB at tt, 49.97 dB at 1.08 V and 50.55 dB at
+     1.32 V, inside the 0.5 dB aim, but 48.75 dB at 85 C, 51.33 dB at -40 C,
+     53.51 dB at slow and 47.13 dB at fast and 1.08 V (schematic). Barrier
+     lowering in weak inversion spreads too far with process to set a current.
+   - Cascoded core mirror. PMOS cascodes were placed under xmir1 and xmir3,
+     with their gate a diode drop and 80 kOhm below VDD on a unit copy of
+     IREF. As single 24 um fingers the cascodes needed 0.6 V of gate drive, the
+     mirror drains sat 0.145 V below VDD, and the core fell to 7.7 uA with a
+     supply coefficient of 3% per 0.12 V. In four 6 um fingers the drains sat
+     0.19 V below VDD and the operating point gave 9.3 uA, but a start-up
+     transient settled near 4 uA at every supply and temperature, a second
+     operating point. With the cascode gate fed from the core instead, the
+     operating point settled near 1 uA (probes, tt).
+   - Longer mirror. The core's PMOS mirror as 48u/12u in eight fingers cut the
+     NB current's supply coefficient only from 0.76% to 0.58% per 0.12 V, and
+     VCM reached 0.55 V 0.5 us later at 85 C and 1.08 V. Four fingers of the
+     present 24u/6u changed nothing (probe, tt).
+   - Pair sizes. With an ideal 10 uA on NB, one stage moves 0.27 dB per
+     0.12 V as 40u/0.3u, 0.25 dB as 53u/0.4u, 0.24 dB as 67u/0.5u, 0.28 dB as
+     40u/0.3u in four fingers, and 0.20 dB as 80u/1u, which gives up 0.65 dB
+     of stage gain. With the bias cell's current, a cascode on the pair with its
+     gate on VDD gives 0.23 dB, and one with its gate on a fixed 0.95 V gives
+     0.10 dB (probe, tt, 27 C).
+   - VCM reference string all of rhigh. The gain bench read 50.43 dB at tt,
+     48.81 dB at tt and 1.08 V, 47.66 dB at slow and 85 C and 47.79 dB at fast
+     and 1.08 V (schematic), against 50.48, 48.94, 48.00 and 47.63 dB.
+
+   The stage itself sets most of the sensitivity. Only a cascode whose gate
+   holds the pair's drain-source voltage brings a stage near the 0.1 dB per
+   0.12 V that the 0.5 dB aim needs. That gate must sit near 0.95 V, 0.13 V
+   below the supply at 1.08 V, where no mirror branch of the bias cell has the
+   headroom, and it needs new devices in atil_stage and in the core layout
+   and a new line through atil_core. The other way is a load whose top does
+   not follow VDD, which needs a regulated line for the five stages.
+
 Chain gain outside the limits at crossings
    ``make crossings`` reads 47.996 dB at ss with wcs passives, 85 C and
    1.08 V, 46.443 dB at ss with bcs passives, 85 C and 1.08 V, 47.626 dB at ff
