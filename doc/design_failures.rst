@@ -276,8 +276,9 @@ Chain gain follows the supply
    drain-source voltage takes every change of the supply. Its output
    conductance stays near ID/1 V for lengths from 0.3 um to 0.5 um (22.3 uS
    and 20.5 uS at 1.08 V). VCM reads 0.6497, 0.6525 and 0.6548 V at 1.08,
-   1.2 and 1.32 V in the same probe, of which the reference string's current
-   gives about 2 mV per 0.12 V and the NB gate drop under 1 mV.
+   1.2 and 1.32 V in the same probe and on the bias bench at tt, of which the
+   reference string's current gives about 2 mV per 0.12 V and the NB gate
+   drop under 1 mV.
 
    Six attempts were measured, and none of them is in the circuit:
 
@@ -303,7 +304,11 @@ Chain gain follows the supply
      0.19 V below VDD and the operating point gave 9.3 uA, but a start-up
      transient settled near 4 uA at every supply and temperature, a second
      operating point. With the cascode gate fed from the core instead, the
-     operating point settled near 1 uA (probes, tt).
+     operating point settled near 1 uA (probes, tt). Even an ideal cascode
+     on xmir1, which holds its source-drain voltage at the diode's 0.6 V,
+     leaves the core current 0.25% per 0.12 V and VCM 3.8 mV over 1.08 to
+     1.32 V (5.1 mV without it), so a mirror cascode can move the chain gain
+     by about 0.15 dB over that range at most.
    - Longer mirror. The core's PMOS mirror as 48u/12u in eight fingers cut the
      NB current's supply coefficient only from 0.76% to 0.58% per 0.12 V, and
      VCM reached 0.55 V 0.5 us later at 85 C and 1.08 V. Four fingers of the
