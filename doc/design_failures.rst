@@ -280,7 +280,7 @@ Chain gain follows the supply
    reference string's current gives about 2 mV per 0.12 V and the NB gate
    drop under 1 mV.
 
-   Six attempts were measured, and none of them is in the circuit:
+   Seven attempts were measured, and none of them is in the circuit:
 
    - NB line compensated by a resistor. A current of VDD less a gate drop
      through 349 kOhm of rppd was taken from the NB diode, narrowed to
@@ -322,6 +322,12 @@ Chain gain follows the supply
    - VCM reference string all of rhigh. The gain bench read 50.43 dB at tt,
      48.81 dB at tt and 1.08 V, 47.66 dB at slow and 85 C and 47.79 dB at fast
      and 1.08 V (schematic), against 50.48, 48.94, 48.00 and 47.63 dB.
+   - VCM 40 mV lower at every corner (reference string's rppd 15.8 um). The
+     pairs' drains gain the 40 mV. On the extracted core the gain bench read
+     47.39 dB at slow and 85 C and 47.01 dB at fast and 1.08 V, against 46.99
+     and 46.55 dB, but 48.47 dB at slow and -40 C against 48.68 dB, where the
+     tail copies lose headroom. Both rows stay below 48 dB, and the RSSI
+     reference would move 40 mV with VCM.
 
    The stage itself sets most of the sensitivity. Only a cascode whose gate
    holds the pair's drain-source voltage brings a stage near the 0.1 dB per
