@@ -269,9 +269,9 @@ Chain gain follows the supply
    and 1.08 V, 46.99 dB at slow and 85 C, and 46.55 dB at fast and 1.08 V,
    where the fast corner reads 50.22 dB at 1.32 V. In a hand-run probe of
    atil_bias driving one atil_stage at 2 MHz (tt, schematic), a stage loses
-   0.31 dB for each 0.12 V of supply at 27 C and 0.37 dB at 85 C. At 27 C
-   that is 2% of gain from the pair's output conductance, 1% from its gm/ID
-   and 0.65% from the core current. The pairs' drains hang from VDD through
+   0.27 to 0.31 dB for each 0.12 V of supply at 27 C and 0.33 to 0.37 dB at
+   85 C. From 1.08 V to 1.2 V at 27 C that is 1.8% of gain from the pair's
+   output conductance, 1% from its gm/ID and 0.8% from the tail current. The pairs' drains hang from VDD through
    the loads while their sources sit a gate drop below VCM, so the pair's
    drain-source voltage takes every change of the supply. Its output
    conductance stays near ID/1 V for lengths from 0.3 um to 0.5 um (22.3 uS
