@@ -11,13 +11,13 @@ xs5 o4p o4n g5p g5n OUTP OUTN VCM FS FSB NB VDD VSS atil_stage
 * loss stage beside the chain, feeding rect0
 xloss g1p g1n lp ln NB VDD VSS atil_loss
 
-* rect0 and rect5 couplings, 1 pF into 0.8 MOhm (about 200 kHz)
-xc0p lp r0p cap_cmim w=25.8u l=25.8u
-xc0n ln r0n cap_cmim w=25.8u l=25.8u
+* rect0 and rect5 couplings, 1 pF into 0.8 MOhm (about 200 kHz), top plate on the rectifier
+xc0p r0p lp cap_cmim w=25.8u l=25.8u
+xc0n r0n ln cap_cmim w=25.8u l=25.8u
 xr0p r0p VCM VSS rhigh w=0.5u l=250u b=0
 xr0n r0n VCM VSS rhigh w=0.5u l=250u b=0
-xc5p OUTP r5p cap_cmim w=25.8u l=25.8u
-xc5n OUTN r5n cap_cmim w=25.8u l=25.8u
+xc5p r5p OUTP cap_cmim w=25.8u l=25.8u
+xc5n r5n OUTN cap_cmim w=25.8u l=25.8u
 xr5p r5p VCM VSS rhigh w=0.5u l=250u b=0
 xr5n r5n VCM VSS rhigh w=0.5u l=250u b=0
 

@@ -1,9 +1,9 @@
 * ATIL gain stage
 .subckt atil_stage INP INN GP GN OUTP OUTN VCM FS FSB NB VDD VSS
 
-* input coupling, 3 pF into 3.2 MOhm keeps the corner below 30 kHz at fast
-xcp INP GP cap_cmim w=44.7u l=44.7u
-xcn INN GN cap_cmim w=44.7u l=44.7u
+* input coupling, top plate on the gate, 3 pF into 3.2 MOhm keeps the corner below 30 kHz at fast
+xcp GP INP cap_cmim w=44.7u l=44.7u
+xcn GN INN cap_cmim w=44.7u l=44.7u
 xrbp GP VCM VSS rhigh w=0.5u l=1000u b=0
 xrbn GN VCM VSS rhigh w=0.5u l=1000u b=0
 

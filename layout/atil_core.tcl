@@ -270,7 +270,7 @@ proc stage {column index} {
         chain $column $row stage_bias rhigh s${index}_bias$side $gate VCM
         space $column $row 1.0
         chain $column $row stage_settle rppd s${index}_settle$side $settle VCM
-        couple $column $row stage_couple $in $gate
+        couple $column $row stage_couple $gate $in
     }
 }
 
@@ -337,7 +337,7 @@ proc loss {column} {
 proc tap_couple {column side in out} {
     foreach {row s i o} [list 5 n [lindex $in 1] [lindex $out 1] 6 p [lindex $in 0] [lindex $out 0]] {
         chain $column $row tap_bias rhigh c${side}$s $o VCM
-        couple $column $row tap_couple $i $o
+        couple $column $row tap_couple $o $i
     }
 }
 

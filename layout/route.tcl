@@ -69,8 +69,8 @@ dict for {net places} $where {
 set plates [dict create]
 foreach cap $caps {
     lassign $cap column row cell top bottom
-    dict set plates $top 1
-    dict set plates $bottom 2
+    dict set plates $bottom 1
+    dict set plates $top 2
 }
 proc lane_rank {net} {
     global plates
@@ -290,19 +290,20 @@ foreach cap $caps {
     via 4 $tx $ty
     reach $top $ty
 
-    # Metal3 stripes under the bottom plate, tied to the top plate's net, turn the plate's
-    # capacitance to the resistors and the substrate into capacitance across the coupling
-    set tx [dict get $spine_x $top]
+    # Metal3 stripes under the capacitor, tied to the bottom plate's driving net, keep the
+    # gate spines that run under it off the resistors and the substrate. Tied to the gate,
+    # they would load it with their own capacitance to both.
+    set bx [dict get $spine_x $bottom]
     set bar [expr {$upper - 1.5}]
     for {set sx [expr {$ox + 1.0}]} {$sx < $right - 2.0} {set sx [expr {$sx + $shield_pitch}]} {
         paint_box metal3 $sx [expr {$oy + 1.0}] [expr {min($sx + $shield_pitch - 1.0, $right - 1.0)}] [expr {$bar + 0.5}]
     }
-    paint_box metal3 [expr {$ox + 1.0}] [expr {$bar - 0.5}] [expr {max($right - 1.0, $tx + 0.5)}] [expr {$bar + 0.5}]
-    via 3 $tx $bar
+    paint_box metal3 [expr {$ox + 1.0}] [expr {$bar - 0.5}] [expr {max($right - 1.0, $bx + 0.5)}] [expr {$bar + 0.5}]
+    via 3 $bx $bar
+    reach $bottom $bar
 
     # bottom plate to its spine, out on Metal5 beside the plate or below it, since Via4
     # must not touch the plate under the MIM itself (MIM.i)
-    set bx [dict get $spine_x $bottom]
     if {$bx > $right + 0.5} {
         set by [expr {($oy + $upper) / 2}]
         paint_box metal5 [expr {$right - 1.0}] [expr {$by - 0.5}] [expr {$bx + $pad / 2}] [expr {$by + 0.5}]
