@@ -415,3 +415,47 @@ Flatness over the limit at fast
    45 um taller. The core then reads 49.54 dB at tt, 48.68 dB at slow and
    50.22 dB at fast. The margin is 0.015 dB, so the gain at fast should rise when
    the chain is next re-centred.
+
+Gate nodes on the coupling capacitors' bottom plates
+   Every signal coupling had its Metal5 bottom plate on the gate node behind
+   it, so the gate carried the plate's capacitance to the substrate and to the
+   rhigh and rppd resistors drawn under it, which the 3 pF coupling divides
+   against. The stage couplings (xcp, xcn) and the rect0 and rect5 couplings
+   (xc0p, xc0n, xc5p, xc5n) now have their top plate on the gate or rectifier
+   node and their bottom plate on the driving node, in the netlists and in
+   layout/atil_core.tcl. The Metal3 stripes under each capacitor stay on the
+   driving net, which is now the bottom plate's net, and keep the gate spines
+   that run under the capacitor off the resistors and the substrate. Tied to
+   the top plate, as before, they would have loaded the gate. Without the
+   stripes the gate nodes carried the same load within 3 fF.
+
+   A stage gate node now carries about 39 fF (N side) or 50 fF (P side) to
+   nets other than its own driving net, in place of 56 fF. About 20 fF of it
+   goes to the substrate from the gate's own wiring, and 9 fF on the P side
+   comes from its spine, which runs under the N capacitor and so under the
+   N driving net. Every figure below is from the extracted core. The core
+   row comes from `signoff run signoff/atil_core.toml`, the others from
+   `signoff sim signoff/atil.toml BENCH --corner CORNER`.
+
+   ==================================  ======  ==========  ==========
+   figure                              corner  before      after
+   ==================================  ======  ==========  ==========
+   core_gain                           tt      49.54 dB    49.78 dB
+   core_gain                           slow    48.68 dB    48.90 dB
+   core_gain                           fast    50.22 dB    50.48 dB
+   gain                                tt      49.54 dB    49.78 dB
+   gain                                slow    48.68 dB    48.90 dB
+   gain                                fast    50.22 dB    50.47 dB
+   gain_slow_hot (85 C)                slow    46.99 dB    47.21 dB
+   gain_fast_low_supply (1.08 V)       fast    46.55 dB    46.81 dB
+   limited_flatness                    tt      1.105 dB    1.049 dB
+   limited_flatness                    fast    1.479 dB    1.397 dB
+   limited_phase                       tt      0.52 deg    0.52 deg
+   limited_phase                       fast    1.43 deg    1.47 deg
+   ==================================  ======  ==========  ==========
+
+   Turning the plates gives back about 0.25 dB of chain gain at every corner
+   and takes the flatness at fast from 0.02 dB to 0.10 dB under its limit.
+   The schematic reads 50.48 dB on the same gain bench at tt, so 0.71 dB is
+   still lost in the layout. The load left on the gate nodes accounts for
+   about 0.13 dB a stage.
