@@ -3,7 +3,7 @@ Design failures
 
 Each failure met while the first cut was designed, with its cause and the fix
 now in the circuit. Every figure is from the schematic. Under the bias cell,
-the signal chain and the RSSI amplifier, figures come from hand runs of those
+the signal chain and the RSSI amplifier, figures come from probe runs of those
 blocks' own benches at the corner named. The other notes name their run.
 
 Bias cell
@@ -49,7 +49,7 @@ Start-up sense too weak for the wider core
    With the core's units widened from 10 um to 40 um, the 2.5 um sense copy
    carried only 1/16 of the master current. At -40 C it could no longer hold
    the kick node low against the pull-up, and the kick device added about
-   6 uA to the master current (hand-run ac probe of the whole macro at tt,
+   6 uA to the master current (ac probe run of the whole macro at tt,
    schematic). The sense copy is again a quarter of the unit (10 um), and the
    startup bench reads 0.34, 0.48 and 0.57 us at tt, slow and fast.
 
@@ -92,7 +92,7 @@ Chain gain followed the supply
    the 48 dB limit before any layout. Most of that spread was supply, not
    process. At tt and 27 C the chain gave 48.18 dB at 1.08 V and 51.49 dB at
    1.32 V, against 50.29 dB (ss with wcs passives) and 50.22 dB (ff with bcs
-   passives) at 1.2 V (hand-run ac probe of the whole macro at 2 MHz,
+   passives) at 1.2 V (ac probe run of the whole macro at 2 MHz,
    schematic). Per stage and per 0.12 V, the stage current moved 1.9%
    (0.17 dB), the pair's output conductance 0.14 dB and its gm/ID 0.06 dB.
    The current followed the master current, because the constant-gm core's
@@ -108,7 +108,7 @@ Chain gain followed the supply
 
 Stage changes that did not help the drift
    Three changes were tried against the chain gain's drift with temperature
-   (hand-run ac probe of the whole macro at tt, 1.2 V, schematic, with the
+   (ac probe run of the whole macro at tt, 1.2 V, schematic, with the
    weak-inversion core). The first two used the first cut's rectifiers. A
    cascode on each pair with its gate on VDD removed the pair's output
    conductance, but the gain then fell 1.37 dB at -40 C and rose 0.43 dB at
@@ -145,7 +145,7 @@ Decoded Kelvin string too slow to simulate
    The first feedback network decoded 5 bits into 32 Kelvin tap pairs with
    about 400 transistors, which made every transient of the whole macro four
    times slower (gain bench at tt: 25 s through signoff sim with it, 6 s in a
-   hand run with a plain resistor in its place). The network now senses both ends of the selected span: a
+   probe run with a plain resistor in its place). The network now senses both ends of the selected span: a
    three-level PMOS tree picks one of eight coarse taps for the amplifier
    input, a two-level transmission-gate tree picks one of four fine taps for
    the filter resistor, and ISUM is tied to the far end of the string, 80
@@ -174,14 +174,14 @@ Rectifier tails in triode at -40 C
    common source, the tail cascodes gated from NC sat at 0.02 V drain to
    source at tt and -40 C (pair sources at 0.20 V), and the unit devices below
    them were in triode. The tails are now plain NR units, with 0.09 V of
-   margin at the same point (hand operating point of the macro, schematic).
+   margin at the same point (operating point of the macro in a probe deck, schematic).
 
 Wide single fingers are not a sum of narrow ones
    The amplifier's output device drawn as one 160 um finger (l=0.3 um) needed
    0.63 V of gate drive for 15.6 uA at tt, and as eight 10 um fingers 0.36 V.
    A single 100 um finger gave only 32 uA at 0.68 V at ss, 85 C, so the
    amplifier could not pull its output up and the sensed summing point sat
-   196 mV from VREF at 1.08 V (hand runs of the macro at 10 mV, schematic).
+   196 mV from VREF at 1.08 V (probe runs of the macro at 10 mV, schematic).
    The amplifier's devices are now drawn with fingers of 10 um or less, and
    each replica in the RSSI block uses the finger width of the rectifier
    device that it copies.
@@ -191,7 +191,7 @@ Amplifier output sink too small for the ripple
    through the 16 pF filter capacitor turned the output device off once a
    cycle, the sensed summing point sat 8 to 11 mV from VREF at tt, and the
    RSSI at 10 mV read 0.34 V instead of 0.50 V. The sink is back at 50 uA,
-   which gives 1.1 to 2.0 mV at tt and at ss, 85 C, 1.08 V (hand runs at 10 mV,
+   which gives 1.1 to 2.0 mV at tt and at ss, 85 C, 1.08 V (probe runs at 10 mV,
    schematic).
 
 Sensed summing point off VREF
@@ -200,7 +200,7 @@ Sensed summing point off VREF
    with the output mid-range. The tap itself carries no current. The 4 MHz
    ripple does not set the error either: 10 pF from ISUM to VSS halved the
    ripple at the sensed tap (23 to 13 mV peak to peak at 30 mV) and left the
-   error at 3.1 mV (hand runs of the macro at tt, 27 C, mid codes, with the
+   error at 3.1 mV (probe runs of the macro at tt, 27 C, mid codes, with the
    reference of attempt 1 under "Summing node above the sources"). The error
    came from the output stage. xm5 carries the 50 uA sink less the feedback
    current, 30 to 50 uA from 1 to 100 mV, while the mirror at a third of xm5
@@ -227,7 +227,7 @@ Reference replica passed the supply on
    drains on VDD, moved VREF by 17 mV between 1.08 V and 1.32 V at tt, of which
    about 6 mV came from their own drain-induced barrier lowering. They are now
    cascoded from VCAS as in the rectifier, and VREF moves 10.6 mV, exactly as
-   VCM does (hand operating point, schematic).
+   VCM does (operating point in a probe deck, schematic).
 
 Slope rose with temperature
    At mid codes the slope between 1 and 100 mV rose about 0.04%/K, which left
@@ -268,7 +268,7 @@ Open failures
 -------------
 
 These have a cause but no fix yet, and their rows stand in signoff/pending.
-Figures come from `signoff sim` runs of the named bench or from hand runs,
+Figures come from `signoff sim` runs of the named bench or from probe runs,
 each named with its corner.
 
 Chain gain drifts with temperature
@@ -287,7 +287,7 @@ Chain gain drifts with temperature
 Chain gain follows the supply
    On the extracted core the gain bench reads 49.54 dB at tt, 47.90 dB at tt
    and 1.08 V, 46.99 dB at slow and 85 C, and 46.55 dB at fast and 1.08 V,
-   where the fast corner reads 50.22 dB at 1.32 V. In a hand-run probe of
+   where the fast corner reads 50.22 dB at 1.32 V. In a probe run of
    atil_bias driving one atil_stage at 2 MHz (tt, schematic), a stage loses
    0.27 to 0.31 dB for each 0.12 V of supply at 27 C and 0.33 to 0.37 dB at
    85 C. From 1.08 V to 1.2 V at 27 C that is 1.8% of gain from the pair's
@@ -381,7 +381,7 @@ Summing node above the sources at ss, 85 C and 1.08 V
    current flows through the unsensed end of the string, and at 300 mV it
    sits about 30 mV below VREF.
 
-   The margins below come from a hand-run probe of the macro at mid codes
+   The margins below come from a probe run of the macro at mid codes
    (schematic). It holds zero input for 8 us and then 300 mV for 6 us, and
    takes VDS minus VDSAT (the model's vdss) of every rectifier device, of the
    sources above ISUM and of the amplifier over the last 2 us of each level.
@@ -443,7 +443,7 @@ Reference follows VCM over process and supply
    1.08 V and at fast, 85 C, 1.32 V, schematic).
 
 Supply reaches the RSSI through the bias lines
-   From 1.2 V to 1.32 V at tt the RSSI at 3 mV rises 13.3 mV (hand run at mid
+   From 1.2 V to 1.32 V at tt the RSSI at 3 mV rises 13.3 mV (probe run at mid
    codes, schematic). VREF takes 4.8 mV of it, because VCM moves 10.6 mV
    between 1.08 V and 1.32 V. Most of the rest is the chain gain, because the
    constant-gm core's current, and with it every stage's gm, rises 1.6% over
