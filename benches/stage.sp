@@ -1,5 +1,6 @@
 * ATIL gain stage block bench
 .include benches/lib/source.spice
+.include cells/atil_stage.spice
 
 * supply and bias stand-ins
 vdd vdd 0 {vdd}

@@ -19,39 +19,53 @@ The successive-detection limiter follows the receiver of *A 2.4-GHz CMOS Transce
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/atil.toml` on the schematic (no layout is drawn yet), with the kit's tt, slow (ss, 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, 85 C, bcs) corners. Its table is written to build/signoff/atil/spec/table.md.
+atil_core is drawn (layout/atil_core.tcl) and signed off on its own, but the macro's rows still simulate the core's schematic, because the extracted core made the whole run too long for CI (signoff/pending). Every figure in the two tables below comes from the whole `signoff run signoff/atil.toml` that `.ci/run` made on commit f85e869 on 8 cores, on the schematic of every block, with the kit's tt, slow (ss, 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, 85 C, bcs) corners. Its table is written to build/signoff/atil/spec/table.md. The schematic of atil_core has lost its estimated wire loads to LVS.
 
-| row | limit | tt | worst corner | bench | status |
-|---|---|---|---|---|---|
-| gain_typical | 49 to 51 dB | 49.93 dB | | gain | met |
-| gain | 48 to 52 dB | 49.93 dB | 48.09 dB (slow) | gain | met |
-| limited_flatness, 2 to 300 mV | 1.5 dB | 0.99 dB | 1.28 dB (fast) | limiter | met |
-| limited_phase, 2 to 300 mV | 6 deg | 0.63 deg | 1.81 deg (fast) | limiter | met |
-| rssi_trimmed, 1 to 100 mV, -40 to 85 C, 1.08 and 1.32 V | 2 dB | 6.37 dB (0.77 dB at 27 C) | 15.6 dB (slow, 85 C, 1.08 V) | rssi_trim | unmet, pending |
-| duty_cycle, 5 mV, 30 mismatch samples | 45 to 55% | 49.55 to 50.55% | | duty | met |
-| wake_up | 10 us | 6.30 us | 7.28 us (slow) | wake | met |
-| idd_active | 1.2 mA | 0.466 mA | | supply | met |
-| idd_power_down (fast only) | 2 uA | 0.26 uA (printed, not judged) | 1.17 uA (fast) | supply | met |
-| rssi_stability | 45 deg | 69.0 deg | 68.1 deg (fast) | rssi_loop | met |
-| bias_startup_time | 2 us | 0.074 us | 0.121 us (slow) | startup | met |
-| bias_startup_current | 1 uA | 9.96 uA | 6.64 uA (slow) | startup | met |
-| model_agreement | 1 dB | | | model | not built, pending |
-| rssi_50db_model (stretch) | 2 dB | | | model_trim | not built |
+| row | limit | tt | slow | fast | bench | status |
+|---|---|---|---|---|---|---|
+| gain_typical | 49 to 51 dB | 50.48 dB | | | gain | met |
+| gain | 48 to 52 dB | 50.48 dB | 49.91 dB | 51.03 dB | gain | met |
+| limited_flatness, 2 to 300 mV | 1.5 dB | 0.89 dB | 0.56 dB | 1.22 dB | limiter | met |
+| limited_phase, 2 to 300 mV | 6 deg | 0.56 deg | 0.43 deg | 1.51 deg | limiter | met |
+| rssi_trimmed, 1 to 100 mV, -40 to 85 C, 1.08 and 1.32 V | 2 dB | 0.80 to 2.21 dB | 0.80 to 2.07 dB | 0.37 to 2.40 dB | rssi_trim | unmet at 85 C and 1.08 V, pending |
+| duty_cycle, 5 mV, 30 mismatch samples | 45 to 55% | 49.54 to 50.52% | | | duty | met |
+| wake_up | 10 us | 6.28 us | 7.34 us | 5.28 us | wake | met |
+| idd_active | 1.2 mA | 0.487 mA | | | supply | met |
+| idd_power_down (fast only) | 2 uA | 0.28 uA (printed, not judged) | | 1.19 uA | supply | met |
+| rssi_stability | 45 deg | 81.0 deg | 82.8 deg | 78.5 deg | rssi_loop | met |
+| bias_startup_time | 2 us | 0.34 us | 0.48 us | 0.57 us | startup | met |
+| bias_startup_current | 1 uA | 10.1 uA | 6.9 uA | 13.9 uA | startup | met |
+| model_agreement | 1 dB | | | | model | not built, pending |
+| rssi_50db_model (stretch) | 2 dB | | | | model_trim | not built |
 
-The configuration adds rows of its own on the block benches, from the design review in doc/design_review.rst.
+The configuration adds rows of its own, from the design review in doc/design_review.rst.
 
-| own row | limit | tt | worst corner | bench | status |
-|---|---|---|---|---|---|
-| stage_gm_id (tt only) | at least 22 /V | 23.9 /V | | stage | met |
-| tap_spacing (tt only) | 1 dB | 0.33 dB | | rssi_transfer | met |
-| isum_supply (tt only) | 0.1 uA | 0.30 uA | | isum | unmet, pending |
-| fast_settle_pulse | 5 us | 3.95 us | 4.73 us (slow) | bias | met |
-| rssi_settle | 3.5 us | 2.49 us | 2.66 us (slow) | rssi_block | met |
-| rssi_ripple | 2 mV | 1.22 mV | 1.60 mV (fast) | rssi_block | met |
+| own row | limit | tt | slow | fast | bench | status |
+|---|---|---|---|---|---|---|
+| stage_gm_id (tt only) | at least 22 /V | 23.9 /V (signoff sim at tt after the bench fix below) | | | stage | met |
+| tap_spacing (tt only) | 1 dB | 0.39 dB | | | rssi_transfer | met |
+| isum_supply (tt only) | 0.1 uA | 0.155 uA | | | isum | unmet, pending |
+| fast_settle_pulse | 5 us | 3.95 us | 4.73 us | 3.33 us | bias | met |
+| rssi_settle | 3.5 us | 2.47 us | 3.10 us | 1.96 us | rssi_block | met |
+| rssi_ripple | 2 mV | 1.02 mV | 0.78 mV | 1.36 mV | rssi_block | met |
+| rssi_trimmed_mismatch (10 samples at tt, judged at -40 and 85 C) | 2 dB | MISMATCH | | | rssi_mismatch | MISMATCH_STATUS |
+| rssi_temp_drift, codes 16 and 32 | 0.5 dB | DRIFT_TT | DRIFT_SLOW | DRIFT_FAST | rssi_drift | unmet, pending |
+| gain_drift, -40 to 85 C | 0.2 dB | GD_TT | GD_SLOW | GD_FAST | rssi_drift | unmet, pending |
+| isum_regulation | 2 mV | IE_TT | IE_SLOW | IE_FAST | rssi_drift | IE_STATUS |
+| slope_code | 4 to 27 | 15 | 9 | 23 | rssi_trim | met |
+| intercept_code | 8 to 55 | 32 | 63 | 1 | rssi_trim | unmet, pending |
+| gain_slow_hot (slow at 85 C) | 48 to 52 dB | | 48.02 dB | | gain | met (0.02 dB inside; 47.21 dB on the extracted core) |
+| gain_fast_low_supply (fast at 1.08 V) | 48 to 52 dB | | | 47.65 dB | gain | unmet, pending |
 
-The planted fault tests/faults/stage_half_load.patch (one load resistor of the gain stage drawn at half its length) is caught by gain_typical, which falls to 39.4 dB.
+The drawn core's own configuration, signoff/atil_core.toml, judges the layout: CORE_SUMMARY
 
-The open rows and parts are listed, with their reasons, in signoff/pending. The trimmed RSSI error is the main one: the rectifiers' thresholds scale with absolute temperature, and the intercept spread over process exceeds the trim range at slow and fast.
+A partial whole run on the extracted core (commit 1c10246, stopped after 34 minutes) gave gain 49.77, 48.90 and 50.46 dB at tt, slow and fast, limited_flatness up to 1.40 dB at fast, and rssi_trimmed up to 2.95 dB at fast, 85 C and 1.08 V. Those figures are in signoff/pending.
+
+Two planted faults are caught. tests/faults/stage_half_load.patch (one load resistor of the gain stage drawn at half its length, in the schematic and in the layout table) is caught by gain_typical, which falls to FAULT_GAIN dB. tests/faults/rect_small_wide.patch (the small device of each rectifier's pair b drawn at twice its width) is caught by LVS in signoff/atil_core.toml.
+
+The crossings of process, passives, temperature and supply that the locked corners leave out were run once with `make crossings` on the schematic before the summing node and the coupling plates were last changed. Their record is doc/crossings.rst. Only the chain gain failed, at five crossings (46.4 to 52.7 dB), which signoff/pending lists.
+
+The open rows and parts are listed, with their reasons, in signoff/pending. The trimmed RSSI misses at 85 C and 1.08 V, where the supply reaches the RSSI through VCM and the chain gain, and the chain gain itself still follows supply and temperature.
 
 ## Known limitations
 
@@ -98,4 +112,4 @@ You need the machine's tools where they lie: ngspice 45, Magic, Netgen, KLayout 
 
 ## Run time
 
-One whole `signoff run signoff/atil.toml` took 16 min 55 s of wall time and 115 min of CPU time on a machine with 8 cores, and ended SIGNOFF OPEN. It makes 74 bench runs and one more for the planted fault, of which the 30 duty samples (each 47.5 us of simulated time) and the 18 rssi_trim runs (four trim readings and one sweep each) take most of the time.
+RUNTIME
