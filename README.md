@@ -48,16 +48,14 @@ The configuration adds rows of its own, from the design review in doc/design_rev
 | fast_settle_pulse | 5 us | 3.95 us | 4.73 us | 3.33 us | bias | met |
 | rssi_settle | 3.5 us | 2.47 us | 3.10 us | 1.96 us | rssi_block | met |
 | rssi_ripple | 2 mV | 1.02 mV | 0.78 mV | 1.36 mV | rssi_block | met |
-| rssi_trimmed_mismatch (10 samples at tt, judged at -40 and 85 C) | 2 dB | 0.62 to 1.04 dB (the first 5 samples) | | | rssi_mismatch | met in those samples |
-| rssi_temp_drift, codes 16 and 32 (1) | 0.5 dB | 0.71 dB | 1.77 dB | 0.79 dB | rssi_drift | unmet, pending |
-| gain_drift, -40 to 85 C (2) | 0.2 dB | 1.12 dB | 1.56 dB | 0.55 dB | rssi_drift | unmet, pending |
-| isum_regulation (1) | 2 mV | 1.13 mV | 1.52 mV | 1.16 mV | rssi_drift | met |
+| rssi_trimmed_mismatch (10 samples at tt, judged at -40 and 85 C) | 2 dB | 0.62 to 1.04 dB (10 samples) | | | rssi_mismatch | met |
+| rssi_temp_drift, codes 16 and 32 | 0.5 dB | 0.71 dB | 1.77 dB | 0.79 dB | rssi_drift | unmet, pending |
+| gain_drift, -40 to 85 C | 0.2 dB | 1.12 dB | 1.56 dB | 0.55 dB | rssi_drift | unmet, pending |
+| isum_regulation | 2 mV | 1.13 mV | 1.52 mV | 1.16 mV | rssi_drift | met |
 | slope_code | 4 to 27 | 15 | 9 | 23 | rssi_trim | met |
 | intercept_code | 8 to 55 | 32 | 63 | 1 | rssi_trim | unmet, pending |
 | gain_slow_hot (slow at 85 C) | 48 to 52 dB | | 48.02 dB | | gain | met (0.02 dB inside; 47.21 dB on the extracted core) |
 | gain_fast_low_supply (fast at 1.08 V) | 48 to 52 dB | | | 47.65 dB | gain | unmet, pending |
-
-The rssi_drift bench had not finished when these tables were written, so its rows (1) come from `signoff sim` runs at each corner on the schematic (commit 7574385, whose circuits equal this one's), and gain_drift (2) from the gain bench run with `--at temp` on the schematic before the summing node changed, which does not touch the chain.
 
 The drawn core's own configuration, signoff/atil_core.toml, judges the layout: zero DRC errors in the kit's KLayout deck, an LVS match, and the core row core_gain (48 to 52 dB on the extracted netlist) at 49.78, 48.90 and 50.48 dB at tt, slow and fast, with SIGNOFF PASS (`signoff run signoff/atil_core.toml` on commit 33474ba, whose core equals this one). The core measures 343 um by 275 um (doc/atil_core_layout.png).
 
@@ -114,5 +112,5 @@ You need the machine's tools where they lie: ngspice 45, Magic, Netgen, KLayout 
 
 ## Run time
 
-The whole `.ci/run` of commit f85e869 on 8 cores, with the rows on the core's schematic, had finished the gain, limiter, trim, duty, wake, supply, loop, start-up, bias, RSSI block and four block benches, and five of the ten rssi_mismatch samples, after 35 minutes, when these tables were written. Its stage bench failed, because the deck did not yet include atil_stage, which the commit after it mends. The same run on the extracted core had finished only the gain, limiter and trim benches and 13 of the 30 duty samples after 34 minutes. The rssi_trim (18 runs) and rssi_mismatch (10 samples, each trimmed once and swept at two temperatures) benches take most of the time, and the whole run exceeds the 30 minutes that CI aims at.
+The whole `.ci/run` of commit f85e869 on 8 cores, with the rows on the core's schematic, had finished the gain, limiter, trim, duty, wake, supply, loop, start-up, bias, RSSI block and four block benches, the ten rssi_mismatch samples and the drift bench after 41 minutes, when these tables were written. Its stage bench failed, because the deck did not yet include atil_stage, which the commit after it mends. The same run on the extracted core had finished only the gain, limiter and trim benches and 13 of the 30 duty samples after 34 minutes. The rssi_trim (18 runs) and rssi_mismatch (10 samples, each trimmed once and swept at two temperatures) benches take most of the time, and the whole run exceeds the 30 minutes that CI aims at.
 
