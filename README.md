@@ -57,7 +57,7 @@ The configuration adds rows of its own, from the design review in doc/design_rev
 | gain_slow_hot (slow at 85 C) | 48 to 52 dB | | 48.02 dB | | gain | met (0.02 dB inside; 47.21 dB on the extracted core) |
 | gain_fast_low_supply (fast at 1.08 V) | 48 to 52 dB | | | 47.65 dB | gain | unmet, pending |
 
-The drawn core's own configuration, signoff/atil_core.toml, judges the layout: zero DRC errors in the kit's KLayout deck, an LVS match, and the core row core_gain (48 to 52 dB on the extracted netlist) at 49.78, 48.90 and 50.48 dB at tt, slow and fast, with SIGNOFF PASS (`signoff run signoff/atil_core.toml` on commit 33474ba, whose core equals this one). The core measures 343 um by 275 um (doc/atil_core_layout.png).
+The drawn core's own configuration, signoff/atil_core.toml, judges the layout: zero DRC errors in the kit's KLayout deck, an LVS match, and the core row core_gain (48 to 52 dB on the extracted netlist) at 49.78, 48.90 and 50.48 dB at tt, slow and fast, with SIGNOFF PASS (`signoff run signoff/atil_core.toml` on commit a220383; its planted layout fault is caught). The core measures 343 um by 275 um (doc/atil_core_layout.png).
 
 A partial whole run on the extracted core (commit 1c10246, stopped after 34 minutes) gave gain 49.77, 48.90 and 50.46 dB at tt, slow and fast, limited_flatness up to 1.40 dB at fast, and rssi_trimmed up to 2.95 dB at fast, 85 C and 1.08 V. Those figures are in signoff/pending.
 
@@ -112,5 +112,5 @@ You need the machine's tools where they lie: ngspice 45, Magic, Netgen, KLayout 
 
 ## Run time
 
-The whole `.ci/run` of commit f85e869 on 8 cores, with the rows on the core's schematic, had finished the gain, limiter, trim, duty, wake, supply, loop, start-up, bias, RSSI block and four block benches, the ten rssi_mismatch samples and the drift bench after 41 minutes, when these tables were written. Its stage bench failed, because the deck did not yet include atil_stage, which the commit after it mends. The same run on the extracted core had finished only the gain, limiter and trim benches and 13 of the 30 duty samples after 34 minutes. The rssi_trim (18 runs) and rssi_mismatch (10 samples, each trimmed once and swept at two temperatures) benches take most of the time, and the whole run exceeds the 30 minutes that CI aims at.
+The whole `.ci/run` of commit f85e869 on 8 cores, with the rows on the core's schematic, took 42 minutes for `signoff run signoff/atil.toml` and ended SIGNOFF FAIL on one item alone: its stage bench gave no value, because the deck did not yet include atil_stage, which the commit after it mends. Every other failing row stood in signoff/pending, and the planted fault was caught. `signoff run signoff/atil_core.toml`, which the Makefile then skipped, ran on its own afterwards in under a minute. The same run on the extracted core had finished only the gain, limiter and trim benches and 13 of the 30 duty samples after 34 minutes. The rssi_trim (18 runs) and rssi_mismatch (10 samples, each trimmed once and swept at two temperatures) benches take most of the time, and the whole run exceeds the 30 minutes that CI aims at.
 
