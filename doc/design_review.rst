@@ -185,7 +185,7 @@ in ``signoff/pending`` with its figure.
        couplings.
      - medium
      - The bar is an inversion coefficient near 0.06. The rectifier loads each
-       gate node with 40.8 fF (ac at 2 MHz, tt), against 63.0 fF before.
+       gate node with 40.8 fF (ac at 2 MHz, tt, schematic), against 63.0 fF before.
      - ``stage`` block bench; ``gain`` at every corner on the extracted core.
    * - R17
      - Every drawn resistor: Magic writes rppd and rhigh without EXTBlock and
