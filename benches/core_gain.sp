@@ -22,8 +22,8 @@ xsource INP INN AMP atil_source
 xload OUTP OUTN VDDL 0 atil_demod_load
 
 * core and its bias
-xcore INP INN OUTP OUTN ISUM VCAS VCM FS FSB NB NR VDD 0 atil_core
-xbias EN IREF NB NR NC VCM FS FSB VDD 0 atil_bias
+xcore INP INN OUTP OUTN ISUM VCAS VCM VCP FS FSB NB NR VDD 0 atil_core
+xbias EN IREF NB NR NC VCM VCP FS FSB VDD 0 atil_bias
 
 .control
 set wr_singlescale

@@ -6,6 +6,7 @@
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vcm vcm 0 0.65
+vcp vcp 0 0.85
 vfs fs 0 0
 vfsb fsb vdd 0
 inb vdd nb 10u
@@ -30,7 +31,7 @@ vinp inp 0 0.6
 vinn inn 0 0.6
 
 * core and demodulator load
-xdut inp inn outp outn isum vcas vcm fs fsb nb nr vdd 0 atil_core
+xdut inp inn outp outn isum vcas vcm vcp fs fsb nb nr vdd 0 atil_core
 xload outp outn vddl 0 atil_demod_load
 
 .option num_threads=1

@@ -5,6 +5,7 @@
 * supply and bias stand-ins
 vdd vdd 0 {vdd}
 vcm vcm 0 0.65
+vcp vcp 0 0.85
 vfs fs 0 0
 vfsb fsb 0 {vdd}
 inb vdd nb 10u
@@ -15,10 +16,10 @@ vamp amp 0 pwl(0 2m 7u 2m 7.01u 300m)
 xsrc inp inn amp atil_source
 
 * stage under test and the next stage as its load
-xdut inp inn gp gn outp outn vcm fs fsb nb vdd 0 atil_stage
+xdut inp inn gp gn outp outn vcm vcp fs fsb nb vdd 0 atil_stage
 cwp outp 0 6f
 cwn outn 0 6f
-xnext outp outn gp2 gn2 outp2 outn2 vcm fs fsb nb vdd 0 atil_stage
+xnext outp outn gp2 gn2 outp2 outn2 vcm vcp fs fsb nb vdd 0 atil_stage
 
 * gate-node probes for the DC step and the ac run
 ipp 0 gp dc 0 ac 0.5

@@ -13,7 +13,10 @@ ren ensrc en 1k
 vrefsup irefsup 0 {vdd}
 iref irefsup iref dc 10u
 
-xdut en iref nb nr nc vcm fs fsb vddcell 0 atil_bias
+xdut en iref nb nr nc vcm vcp fs fsb vddcell 0 atil_bias
+
+* VCP users: the ten stage cascode gates
+cvcpload vcp 0 1p
 
 * macro loads
 vload vddload 0 {vdd}

@@ -1,5 +1,5 @@
 * ATIL bias generator
-.subckt atil_bias EN IREF NB NR NC VCM FS FSB VDD VSS
+.subckt atil_bias EN IREF NB NR NC VCM VCP FS FSB VDD VSS
 
 * enable buffer
 * l=0.2u on every logic device for low leakage when hot
@@ -43,6 +43,13 @@ xmir3 vref pg VDD VDD sg13_lv_pmos w=24u l=6u
 xrvhigh vref vmid VSS rhigh w=0.5u l=4.3u b=0
 xrvpoly vmid NB VSS rppd w=0.5u l=23.5u b=0
 xnb NB NB VSS VSS sg13_lv_nmos w=4u l=2u
+
+* stage cascode line, a quarter copy into about 80 kOhm above VCM, so the
+* stage pairs keep about 0.2 V of drain at any supply. This copy may leave
+* saturation at 1.08 V; that moves VCP a little and no other line.
+xmir4 VCP pg VDD VDD sg13_lv_pmos w=24u l=24u
+xrvcp VCP VCM VSS rhigh w=0.5u l=29u b=0
+xcvcp VCP VSS cap_cmim w=30u l=30u
 
 * VCM buffer input stage
 * 5 uA tail (half an NB copy), pair in weak inversion

@@ -1,12 +1,12 @@
 * ATIL limiter and rectifier core
-.subckt atil_core INP INN OUTP OUTN ISUM VCAS VCM FS FSB NB NR VDD VSS
+.subckt atil_core INP INN OUTP OUTN ISUM VCAS VCM VCP FS FSB NB NR VDD VSS
 
 * gain chain
-xs1 INP INN g1p g1n o1p o1n VCM FS FSB NB VDD VSS atil_stage
-xs2 o1p o1n g2p g2n o2p o2n VCM FS FSB NB VDD VSS atil_stage
-xs3 o2p o2n g3p g3n o3p o3n VCM FS FSB NB VDD VSS atil_stage
-xs4 o3p o3n g4p g4n o4p o4n VCM FS FSB NB VDD VSS atil_stage
-xs5 o4p o4n g5p g5n OUTP OUTN VCM FS FSB NB VDD VSS atil_stage
+xs1 INP INN g1p g1n o1p o1n VCM VCP FS FSB NB VDD VSS atil_stage
+xs2 o1p o1n g2p g2n o2p o2n VCM VCP FS FSB NB VDD VSS atil_stage
+xs3 o2p o2n g3p g3n o3p o3n VCM VCP FS FSB NB VDD VSS atil_stage
+xs4 o3p o3n g4p g4n o4p o4n VCM VCP FS FSB NB VDD VSS atil_stage
+xs5 o4p o4n g5p g5n OUTP OUTN VCM VCP FS FSB NB VDD VSS atil_stage
 
 * loss stage beside the chain, feeding rect0
 xloss g1p g1n lp ln NB VDD VSS atil_loss

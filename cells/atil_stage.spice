@@ -1,5 +1,5 @@
 * ATIL gain stage
-.subckt atil_stage INP INN GP GN OUTP OUTN VCM FS FSB NB VDD VSS
+.subckt atil_stage INP INN GP GN OUTP OUTN VCM VCP FS FSB NB VDD VSS
 
 * input coupling, top plate on the gate, 3 pF into 3.2 MOhm keeps the corner below 30 kHz at fast
 xcp GP INP cap_cmim w=44.7u l=44.7u
@@ -16,12 +16,16 @@ xspn GN FSB fsn VDD sg13_lv_pmos w=2u l=0.13u
 xrfn fsn VCM VSS rppd w=0.5u l=237u b=0
 
 * input pair, wide for weak inversion (gm/ID about 24 /V in place at tt)
-xm1 OUTN GP tail VSS sg13_lv_nmos w=40u l=0.3u
-xm2 OUTP GN tail VSS sg13_lv_nmos w=40u l=0.3u
+xm1 dn GP tail VSS sg13_lv_nmos w=40u l=0.3u
+xm2 dp GN tail VSS sg13_lv_nmos w=40u l=0.3u
+
+* cascodes on the fixed VCP line, so the pairs' drain voltage no longer takes the supply
+xc1 OUTN VCP dn VSS sg13_lv_nmos w=40u l=0.2u
+xc2 OUTP VCP dp VSS sg13_lv_nmos w=40u l=0.2u
 
 * loads, 40 uA times RL sets the limited level
-xrl1 VDD OUTN VSS rppd w=1u l=27.75u b=0
-xrl2 VDD OUTP VSS rppd w=1u l=27.75u b=0
+xrl1 VDD OUTN VSS rppd w=1u l=26.8u b=0
+xrl2 VDD OUTP VSS rppd w=1u l=26.8u b=0
 
 * tail, four copies of the NB reference
 * m=4 shares one mismatch draw and keeps the core's transient cheap.

@@ -2,8 +2,8 @@
 .subckt atil_top INP INN OUTP OUTN RSSI EN IREF INT0 INT1 INT2 INT3 INT4 INT5
 + SLP0 SLP1 SLP2 SLP3 SLP4 VDD VSS
 
-xcore INP INN OUTP OUTN ISUM VCAS VCM FS FSB NB NR VDD VSS atil_core
-xbias EN IREF NB NR NC VCM FS FSB VDD VSS atil_bias
+xcore INP INN OUTP OUTN ISUM VCAS VCM VCP FS FSB NB NR VDD VSS atil_core
+xbias EN IREF NB NR NC VCM VCP FS FSB VDD VSS atil_bias
 xrssi ISUM VCAS RSSI EN INT0 INT1 INT2 INT3 INT4 INT5 SLP0 SLP1 SLP2 SLP3 SLP4 VCM NB NR NC VDD VSS atil_rssi
 
 * estimated wire loads, 0.1 fF/um of planned route, 2 fF minimum
