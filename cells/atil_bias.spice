@@ -9,12 +9,13 @@ xenin en_i en_b VSS VSS sg13_lv_nmos w=0.5u l=0.2u
 xenip en_i en_b VDD VDD sg13_lv_pmos w=1u l=0.2u
 
 * constant-gm core
-* 40u/1u units near twice the stage pairs' inversion coefficient (weak inversion)
-xcore1 ng ng VSS VSS sg13_lv_nmos w=40u l=1u
-xcore2a casc ng rb VSS sg13_lv_nmos w=40u l=1u
-xcore2b casc ng rb VSS sg13_lv_nmos w=40u l=1u
-xcore2c casc ng rb VSS sg13_lv_nmos w=40u l=1u
-xcore2d casc ng rb VSS sg13_lv_nmos w=40u l=1u
+* 20u/0.3u units at the stage pairs' length and current density, so the
+* pairs' gm/ID follows the core's over temperature
+xcore1 ng ng VSS VSS sg13_lv_nmos w=20u l=0.3u
+xcore2a casc ng rb VSS sg13_lv_nmos w=20u l=0.3u
+xcore2b casc ng rb VSS sg13_lv_nmos w=20u l=0.3u
+xcore2c casc ng rb VSS sg13_lv_nmos w=20u l=0.3u
+xcore2d casc ng rb VSS sg13_lv_nmos w=20u l=0.3u
 * The 4x side is cascoded at the drain voltage of the 1x side. Without it,
 * drain-induced barrier lowering moves the master current by about 45 %/V.
 xcorecas1 cg cg ng VSS sg13_lv_nmos w=10u l=2u
@@ -32,17 +33,32 @@ xcpg pg VDD cap_cmim w=6u l=6u
 * The sense copy (1/4 of the 1x unit) outweighs the 0.1 to 0.2 uA pull-up as soon
 * as the core runs. The pull-up is off in power-down, so the kick never fights the clamps.
 xkickp kick en_b VDD VDD sg13_lv_pmos w=0.15u l=40u
-xsense kick ng VSS VSS sg13_lv_nmos w=10u l=1u
+xsense kick ng VSS VSS sg13_lv_nmos w=5u l=0.3u
 xkick pg kick VSS VSS sg13_lv_nmos w=0.5u l=1u
 xkickoff kick en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
-* NB reference and VCM reference
+* VCM reference
 xmir3 vref pg VDD VDD sg13_lv_pmos w=24u l=6u
-* About 26 kOhm lifts the VCM reference 0.26 V above NB. Half of it is rhigh,
-* whose negative tempco cancels half of the PTAT rise of the drop.
+* About 26 kOhm lifts the VCM reference 0.26 V above an NB unit's gate drop.
+* Half of it is rhigh, whose negative tempco cancels half of the PTAT rise.
 xrvhigh vref vmid VSS rhigh w=0.5u l=4.3u b=0
-xrvpoly vmid NB VSS rppd w=0.5u l=23.5u b=0
-xnb NB NB VSS VSS sg13_lv_nmos w=4u l=2u
+xrvpoly vmid nbs VSS rppd w=0.5u l=23.5u b=0
+xnb nbs nbs VSS VSS sg13_lv_nmos w=4u l=2u
+
+* NB line
+* The reference unit runs at the stage tails' drain voltage, which a pair
+* replica on VCM sets, so the tails copy it exactly from -40 C to 85 C. A
+* diode-connected unit sits 0.08 V above the tails when cold and 0.06 V below
+* when hot, which moved the chain gain by 1.5 dB. The follower lets NB sit
+* below the replica's drain.
+xmir5 ny pg VDD VDD sg13_lv_pmos w=24u l=6u
+xnbq ny VCM nx VSS sg13_lv_nmos w=20u l=0.3u
+xnbr nx NB VSS VSS sg13_lv_nmos w=4u l=2u
+xnbf VDD ny NB VSS sg13_lv_nmos w=40u l=0.3u
+* 20 uA of NR units keep the follower fast against the tail gates on NB
+xnbs NB NR VSS VSS sg13_lv_nmos w=1u l=2u m=8
+* 2 pF sets the dominant pole of the NB loop
+xcny ny VSS cap_cmim w=36u l=36u
 
 * stage cascode line, a quarter copy into about 80 kOhm above VCM, so the
 * stage pairs keep about 0.2 V of drain at any supply. This copy may leave
@@ -72,6 +88,7 @@ xoffng ng en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xoffcg cg en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xoffpg pg en_i VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xoffnb NB en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xoffny ny en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xoffdrv drv en_i VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xoffvcm VCM en_b VSS VSS sg13_lv_nmos w=1u l=0.5u
 
