@@ -23,8 +23,8 @@ array set size {
     tap_bias         {w 0.5  l 250   segments 10}
     rect_large       {w 32   l 0.2   ng 4 m 1 fingers 4}
     rect_small       {w 8    l 0.2   ng 1 m 1 fingers 1}
-    rect_casc_large  {w 160  l 2     ng 8 m 1 fingers 4}
-    rect_casc_small  {w 40   l 2     ng 2 m 1 fingers 1}
+    rect_casc_large  {w 160  l 2     ng 8 m 1 fingers 8}
+    rect_casc_small  {w 40   l 2     ng 2 m 1 fingers 2}
     rect_tail        {w 1    l 2     ng 1 m 3 fingers 3}
 }
 
@@ -76,7 +76,7 @@ set lane_plan {
     stage {left {inp inn} right {gp fsp outp VSS VDD outn fsn gn}}
     tap   {left {inp inn} right {rp rn VSS}}
 }
-set content_width {loss 28 stage 50 tap 50}
+set content_width {loss 28 stage 72 tap 72}
 
 set grid 0.005
 proc snap {value} {
@@ -257,6 +257,7 @@ set lane_x [dict create]
 set lane_y [dict create]
 set taps [dict create]
 set straps {}
+set vias [dict create]
 set roles [dict create]
 set cursor [dict create]
 
@@ -287,7 +288,7 @@ proc tap {column channel index net} {
 
 # a pin strapped on Metal2 to its track
 proc connect {column row cell ox oy pin net} {
-    global info exit strap straps track_x lane_x
+    global info exit strap straps track_x lane_x vias
     lassign [dict get [lindex $info($cell) 1] $pin] px py
     set x [snap [expr {$ox + $px}]]
     set y [expr {$oy + $py}]
@@ -295,7 +296,21 @@ proc connect {column row cell ox oy pin net} {
     set index [track_index $column $channel $net]
     set ty [track_y $channel $index]
     paint_box metal2 [expr {$x - $strap / 2}] [expr {min($y, $ty)}] [expr {$x + $strap / 2}] [expr {max($y, $ty)}]
-    via 2 $x $ty
+
+    # share the via of a strap from the other side that lands too close for two cuts (V2.b)
+    set key "$channel $index"
+    set near ""
+    if {[dict exists $vias $key]} {
+        foreach other [dict get $vias $key] {
+            if {abs($other - $x) < 0.52} {set near $other}
+        }
+    }
+    if {$near eq ""} {
+        via 2 $x $ty
+        dict lappend vias $key $x
+    } else {
+        paint_box metal2 [expr {min($x, $near) - 0.15}] [expr {$ty - 0.25}] [expr {max($x, $near) + 0.15}] [expr {$ty + 0.25}]
+    }
     lappend straps [list $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] $net]
     dict lappend track_x "$channel $index $net" $x
     if {[dict exists $lane_x "$column $net"]} {tap $column $channel $index $net}
@@ -527,13 +542,14 @@ proc rectifier {column index in_p in_n} {
     fingers_row $column 0 [list x {*}$c {*}[repeat d [fingers rect_small]] {*}$c x] $devices
     put $column 0 atil_ptap {T VSS}
 
-    # cascodes, pair a's over the tails and pair b's over pair a
+    # cascodes, pair a's over the tails and pair a, pair b's beyond
     # A cascode's source strap must not stand over a pair pin whose track lies higher in
     # the channel between them, and pair b's cascodes take the highest tracks.
     set k [repeat k [expr {[fingers rect_casc_large] / 2}]]
     set K [repeat K [expr {[fingers rect_casc_large] / 2}]]
     put $column 1 atil_ptap_rect {T VSS}
     fingers_row $column 1 [list {*}$k {*}[repeat l [fingers rect_casc_small]] {*}$k] $devices
+    put $column 1 atil_ptap_rect {T VSS}
     fingers_row $column 1 [list {*}$K {*}[repeat L [fingers rect_casc_small]] {*}$K] $devices
     put $column 1 atil_ptap_rect {T VSS}
 }
