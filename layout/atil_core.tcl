@@ -45,25 +45,25 @@ set content_left 5.0
 # their gate contact on top, so that their drains and sources leave downwards.
 # Each channel lists its tracks by role, from the bottom.
 set tracks {
-    0 {NR 0 VSS 1 rin_n 2 rin_p 3}
+    0 {rin_n 0 NR 1 VSS 2 rin_p 3}
     1 {VSS 0 taila 1 tailb 2 da 3 ea 4 eb 5 db 6 VDD 7 ISUM 8}
-    2 {VCAS 0 VSS 1 NB 2 FS 3 gn 4 gp 5}
-    3 {gp 0 gn 1 fsp 2 fsn 3 tail 4 VSS 5 dn 6 dp 7 outn 8 outp 9 ln 0 lp 1 lsp 2 lsn 3}
+    2 {VCAS 0 gn 1 VSS 2 NB 3 FS 4 gp 5}
+    3 {gp 0 fsp 1 tail 2 fsn 3 gn 4 VSS 5 dn 6 dp 7 outn 8 outp 9 ln 0 lp 1 lsp 2 lsn 3}
     4 {VCP 0 jn 1 jp 2 FSB 3 jd 4}
-    5 {VDD 0 outn 1 outp 2 fsp 3 fsn 4 gp 5 gn 6 lsn 1 lsp 2 ln 3 lp 4}
+    5 {VDD 0 outn 1 fsn 2 outp 3 gp 4 fsp 5 gn 6 lsn 1 lsp 2 ln 3 lp 4}
     6 {fsn 0 VCM 1 fsp 2 rn 0 rp 2}
     7 {gp 0}
 }
 
 # trunks along the whole core: channel and track
 set trunks {
-    NR   {0 0}
+    NR   {0 1}
     VSS  {1 0}
     VDD  {1 7}
     ISUM {1 8}
     VCAS {2 0}
-    NB   {2 2}
-    FS   {2 3}
+    NB   {2 3}
+    FS   {2 4}
     VCP  {4 0}
     FSB  {4 3}
     VCM  {6 1}
@@ -622,9 +622,9 @@ for {set i 1} {$i <= 5} {incr i} {
     hop 5 [net_of $i outn] $i [expr {$i + 1}]
 }
 
-# the input ports' lanes reach down to the first stage's output tracks
-foreach {role index} {inp 2 inn 1} {
-    dict lappend lane_y "1 [net_of 1 $role]" [track_y 5 $index]
+# extend the input ports' lanes down to where a previous stage's outputs would arrive
+foreach {net role} {INP outp INN outn} {
+    dict lappend lane_y "1 $net" [track_y 5 [dict get [dict get $tracks 5] $role]]
 }
 
 # ---- checks and drawing of the wiring
