@@ -601,3 +601,62 @@ Gate nodes on the coupling capacitors' bottom plates
    The schematic reads 50.48 dB on the same gain bench at tt, so 0.71 dB is
    still lost in the layout. The load left on the gate nodes accounts for
    about 0.13 dB a stage.
+
+Stage cascodes in narrow fingers
+   With the stage cascodes added, and the pairs and cascodes drawn in eight
+   fingers of 5 um as before, the extracted core read 48.89 dB at tt and
+   46.95 dB at slow, under the 48 dB floor, where the schematic reads
+   48.97 dB at slow (`signoff run signoff/atil_core.toml` and
+   `signoff sim signoff/atil.toml gain --corner slow`, probe runs). The
+   schematic has each of these devices as one 40 um finger, and the model
+   does not give eight narrow fingers the current of one wide one (see "Wide
+   single fingers are not a sum of narrow ones"). In the present drawing,
+   eight fingers a side read 48.84 dB at tt and two fingers of 20 um read
+   49.96 dB (extracted, `signoff sim signoff/atil_core.toml core_gain`). The
+   pairs and the stage cascodes are now two fingers a side, the fewest that
+   keep the common centroid. The rectifier devices keep the finger width of
+   their netlist's ng, since the model simulates that width.
+
+Cascode straps over the pair's straps
+   The first drawing of the written-out wiring stopped on its own check:
+   straps of r0_db and r0_da met in the channel between the rectifier pairs
+   and their cascodes. A cascode source strap comes down from the row above to
+   its track while a pair drain strap goes up from the row below, and where
+   the pair's track lies higher the two overlap. The rectifier row now starts
+   with its tails, so that pair a's cascodes stand over the tails and pair a,
+   and pair b's cascodes, which have the highest tracks, stand beyond them.
+   The stage cascodes stand over the switches and the tail for the same
+   reason.
+
+Fingers too far from a substrate tie
+   The KLayout deck gave 30 LU.b errors (N+ area more than 20 um from a pSD
+   tie) once the cascodes had fingers of 20 um and more and the stage pairs
+   fingers of 20 um, with 2 um ties at the rows' ends. These rows now have ties
+   of the fingers' own height at both ends, and the rectifier cascode row a
+   third one between its two groups.
+
+Via2 cuts too close
+   The deck gave 6 V2.b errors (Via2 space under 0.22 um) where a strap from
+   the row below and one from the row above landed on the same track less than
+   0.52 um apart. The second strap now joins the first one's via through a
+   short Metal2 piece instead of taking a cut of its own.
+
+P and N gate tracks side by side
+   The first complete drawing placed the P and N gate tracks next to each
+   other in four channels, which gave 9.2 fF between g3p and g3n in the
+   extracted netlist. The tracks are now ordered with a supply, bias or
+   settle track between them (1.9 fF), and core_gain rose from 49.96, 48.23
+   and 51.36 dB to 50.08, 48.35 and 51.50 dB at tt, slow and fast
+   (`signoff run signoff/atil_core.toml`). The gate lanes no longer run under
+   the coupling capacitors, so the Metal3 stripes under them are gone.
+
+Fingers extracted one by one
+   A MOS drawn as one generator call with nf 4 extracts as four transistors,
+   because Magic makes a device of every gate region. Only fewer fingers give
+   fewer instances. The cascoded core drawn with eight fingers a side had 468
+   MOS instances, and the present one has 338. The core_gain bench at tt took
+   26.1 to 31.3 s before and 25.4 to 26.0 s after (extracted,
+   `signoff sim signoff/atil_core.toml core_gain --corner tt -j 1`, three and
+   three runs on a shared machine), so the transistors are not what makes the
+   extracted core slow. Its netlist still holds 376 resistor segments and
+   about 4,480 capacitors.

@@ -3,8 +3,9 @@
 # device sizes from cells/*.spice: w and l in um, ng and m as in the netlist, fingers as
 # drawn (the total width w times m is shared among them), segments of a series resistor
 # Mirror devices keep the finger width of their reference, since a wider finger moved the
-# stage tail current by 16%. Magic extracts every finger as a transistor of its own, so the
-# other devices use as few fingers as their matching needs.
+# stage tail current by 16%, and a device with ng > 1 keeps the netlist's finger width,
+# which the model simulates. Magic extracts every finger as a transistor of its own, so the
+# stage pairs and cascodes use the two fingers a side that a common centroid needs.
 array set size {
     stage_pair       {w 40   l 0.3   ng 1 m 1 fingers 2}
     stage_casc       {w 40   l 0.2   ng 1 m 1 fingers 2}
@@ -213,7 +214,7 @@ cellname create atil_scratch
 tie atil_ptap
 tie atil_ntap
 
-# row heights from the tallest cell of each row
+# size each row by its tallest cell and each channel by its tracks
 set row_cells [list \
     0 [list [finger sg13_lv_nmos rect_large] [finger sg13_lv_nmos rect_tail] atil_ptap] \
     1 [list [finger sg13_lv_nmos rect_casc_large top]] \
@@ -241,7 +242,6 @@ foreach {row cells} [concat $row_cells [list 7 {}]] {
     dict set row_y $row $y
     set y [expr {$y + [tcl::mathfunc::max {*}[lmap cell $cells {height $cell}]]}]
 }
-set core_top $y
 
 proc track_y {channel index} {
     global channel_base margin pitch
@@ -252,7 +252,7 @@ proc track_y {channel index} {
 
 # x of every pin and lane on a track, keyed by channel, track and net
 set track_x [dict create]
-# lanes: x and the y of every track or plate they meet, keyed by column and net
+# lanes, keyed by column and net: x, and the y of every track or plate they meet
 set lane_x [dict create]
 set lane_y [dict create]
 set taps [dict create]
@@ -261,7 +261,7 @@ set vias [dict create]
 set roles [dict create]
 set cursor [dict create]
 
-# the net that a role stands for in a column
+# look up the net of a role in a column, and the track of a net in a channel
 proc net_of {column role} {
     global roles
     set own [dict get $roles $column]
@@ -275,7 +275,7 @@ proc track_index {column channel net} {
     error "no track for $net in channel $channel of column $column"
 }
 
-# a via from a lane to a track of its own net
+# tap a lane onto a track of its own net
 proc tap {column channel index net} {
     global lane_x lane_y track_x taps
     set key "$column $net"
@@ -286,7 +286,7 @@ proc tap {column channel index net} {
     dict set taps "$x [track_y $channel $index]" 1
 }
 
-# a pin strapped on Metal2 to its track
+# strap a pin on Metal2 to its track
 proc connect {column row cell ox oy pin net} {
     global info exit strap straps track_x lane_x vias
     lassign [dict get [lindex $info($cell) 1] $pin] px py
@@ -316,7 +316,7 @@ proc connect {column row cell ox oy pin net} {
     if {[dict exists $lane_x "$column $net"]} {tap $column $channel $index $net}
 }
 
-# a cell at the row's next place, its pins to their tracks
+# place a cell at the row's next place and strap its pins
 proc put {column row cell nets} {
     global info cursor row_y gap
     set x [dict get $cursor "$column $row"]
@@ -336,7 +336,7 @@ proc skip {column row width} {
     dict set cursor "$column $row" [expr {[dict get $cursor "$column $row"] + $width}]
 }
 
-# MOS fingers in a given order; pattern letters map to {entry generator D G S gate}
+# place MOS fingers in a given order; pattern letters map to {entry generator D G S gate}
 proc fingers_row {column row pattern devices} {
     foreach letter $pattern {
         lassign [dict get $devices $letter] entry generator d g s gate
@@ -345,7 +345,7 @@ proc fingers_row {column row pattern devices} {
     }
 }
 
-# series resistor from segments side by side, joined alternately at the two ends
+# draw a series resistor from segments side by side, joined alternately at the two ends
 proc chain {column row entry generator start end first} {
     global info
     set cell [segment $generator $entry]
@@ -368,7 +368,7 @@ proc chain {column row entry generator start end first} {
     }
 }
 
-# interleaved series resistors, each name {prefix start end}; the joints go through tracks
+# interleave series resistors, each name {prefix start end}; the joints go through tracks
 proc interleave {column row entry generator names} {
     set cell [segment $generator $entry]
     set count [segments $entry]
@@ -386,7 +386,7 @@ proc repeat {letter count} {
     return [lrepeat $count $letter]
 }
 
-# MIM capacitor over the row's resistors, plates out to their lanes
+# draw a MIM capacitor over the row's resistors and take its plates to their lanes
 proc couple {column row entry top bottom} {
     global info lane_x lane_y cursor content_left column_x
     set cell [capacitor $entry]
@@ -398,7 +398,7 @@ proc couple {column row entry top bottom} {
     set right [expr {$left + $x2 - $x1}]
     set height [expr {$y2 - $y1}]
 
-    # top plate on TopMetal1 over to its lane, a quarter from the top
+    # take the top plate on TopMetal1 to its lane, a quarter from the top
     set tx [dict get $lane_x "$column $top"]
     set ty [expr {$base + 0.75 * $height}]
     paint_box metal6 [expr {$right - 4.0}] [expr {$ty - 1.0}] [expr {$tx + 1.0}] [expr {$ty + 1.0}]
@@ -407,8 +407,8 @@ proc couple {column row entry top bottom} {
     via 4 $tx $ty
     dict lappend lane_y "$column $top" $ty
 
-    # bottom plate on Metal5 beside the capacitor, since Via4 must not touch the plate
-    # under the MIM itself (MIM.i)
+    # take the bottom plate on Metal5 beside the capacitor, since Via4 must not touch the
+    # plate under the MIM itself (MIM.i)
     set bx [dict get $lane_x "$column $bottom"]
     set by [expr {$base + 0.25 * $height}]
     if {$bx < $left} {
@@ -420,7 +420,7 @@ proc couple {column row entry top bottom} {
     dict lappend lane_y "$column $bottom" $by
 }
 
-# a column's origin, roles and lanes; its lanes reach the trunks of their nets
+# set up a column's origin, roles and lanes, and tap its lanes onto the trunks
 set column_x [dict create]
 set next_x 0
 proc column {column kind own} {
@@ -447,7 +447,7 @@ proc column {column kind own} {
     }
 }
 
-# a signal from one column's track to the lane of the next
+# carry a signal from one column's track to the lane of another
 proc hop {channel net from to} {
     tap $to $channel [track_index $from $channel $net] $net
 }
@@ -467,7 +467,7 @@ proc stage {column index} {
     set gn g${index}n
     set s s${index}_
 
-    # pair between dummies, common centroid, then the switches and the tail
+    # place the pair between dummies in common centroid, then the switches and the tail
     set devices [dict create \
         A [list stage_pair sg13_lv_nmos ${s}dn $gp ${s}tail] \
         B [list stage_pair sg13_lv_nmos ${s}dp $gn ${s}tail] \
@@ -488,15 +488,15 @@ proc stage {column index} {
     fingers_row $column 2 [repeat T [fingers stage_tail]] $devices
     put $column 2 atil_ptap {T VSS}
 
-    # cascodes in the same order, clear of the pair so that their straps and the pair's
-    # never share a place in the channel between them
+    # place the cascodes in the same order, clear of the pair so that their straps and the
+    # pair's never share a place in the channel between them
     set half [repeat C [expr {[fingers stage_casc] / 2}]]
     dict set ::cursor "$column 3" $clear
     put $column 3 atil_ptap_casc {T VSS}
     fingers_row $column 3 [list {*}$half {*}[repeat D [fingers stage_casc]] {*}$half] $devices
     put $column 3 atil_ptap_casc {T VSS}
 
-    # loads interleaved, then the PMOS switches around their well tie
+    # interleave the loads, then place the PMOS switches around their well tie
     interleave $column 4 stage_load rppd [list [list ${s}loadn VDD $out_n] [list ${s}loadp VDD $out_p]]
     skip $column 4 1.0
     set p [finger sg13_lv_pmos stage_switch_p]
@@ -505,7 +505,7 @@ proc stage {column index} {
     set end [put $column 4 $p [list D $gn G FSB S ${s}fsn]]
     paint_box nwell [lindex $well 2] [lindex $well 3] [lindex $end 4] [lindex $end 5]
 
-    # bias and settle resistors under their coupling
+    # draw the bias and settle resistors under their coupling
     chain $column 5 stage_bias rhigh $gn VCM bottom
     skip $column 5 1.0
     chain $column 5 stage_settle rppd ${s}fsn VCM top
@@ -531,7 +531,7 @@ proc rectifier {column index in_p in_n} {
         u [list rect_tail sg13_lv_nmos ${r}taila NR VSS] \
         U [list rect_tail sg13_lv_nmos ${r}tailb NR VSS]]
 
-    # tails, then the unbalanced pairs, the small device in the middle of its large one
+    # place the tails, then the unbalanced pairs with the small device in the middle
     set a [repeat a [expr {[fingers rect_large] / 2}]]
     set c [repeat c [expr {[fingers rect_large] / 2}]]
     put $column 0 atil_ptap {T VSS}
@@ -542,7 +542,7 @@ proc rectifier {column index in_p in_n} {
     fingers_row $column 0 [list x {*}$c {*}[repeat d [fingers rect_small]] {*}$c x] $devices
     put $column 0 atil_ptap {T VSS}
 
-    # cascodes, pair a's over the tails and pair a, pair b's beyond
+    # place pair a's cascodes over the tails and pair a, and pair b's beyond
     # A cascode's source strap must not stand over a pair pin whose track lies higher in
     # the channel between them, and pair b's cascodes take the highest tracks.
     set k [repeat k [expr {[fingers rect_casc_large] / 2}]]
@@ -562,19 +562,19 @@ proc loss {column} {
         T [list loss_tail sg13_lv_nmos l_sp NB VSS] \
         U [list loss_tail sg13_lv_nmos l_sn NB VSS]]
 
-    # pair between dummies, then the split tail
+    # place the pair between dummies, then the split tail
     put $column 2 atil_ptap {T VSS}
     fingers_row $column 2 {X A B X} $devices
     put $column 2 atil_ptap {T VSS}
     fingers_row $column 2 [list {*}[repeat T [fingers loss_tail]] {*}[repeat U [fingers loss_tail]]] $devices
     put $column 2 atil_ptap {T VSS}
 
-    # loads interleaved, then the degeneration
+    # interleave the loads, then the degeneration
     interleave $column 4 loss_load rppd {{l_rlp VDD ln} {l_rln VDD lp}}
     interleave $column 4 loss_degen rppd {{l_rd l_sp l_sn}}
 }
 
-# rectifier couplings and their bias resistors
+# draw a rectifier's couplings over their bias resistors
 proc taps {column in_p in_n out_p out_n} {
     chain $column 5 tap_bias rhigh $out_n VCM top
     couple $column 5 tap_couple $out_n $in_n
@@ -584,12 +584,12 @@ proc taps {column in_p in_n out_p out_n} {
 
 # ---- the core
 
-# column 0: loss stage and rect0's couplings
+# draw column 0, the loss stage and rect0's couplings
 column 0 loss {gp g1p gn g1n lsp l_sp lsn l_sn jn l_rlp_1 jp l_rln_1 jd l_rd_1 rp r0p rn r0n}
 loss 0
 taps 0 lp ln r0p r0n
 
-# columns 1 to 5: a stage each, with the rectifier on its gate nodes (rect0 on the
+# draw columns 1 to 5, a stage each with the rectifier on its gate nodes (rect0 on the
 # couplings of column 0)
 for {set i 1} {$i <= 5} {incr i} {
     set previous [expr {$i - 1}]
@@ -607,13 +607,13 @@ for {set i 1} {$i <= 5} {incr i} {
     rectifier $i $previous [dict get $own rin_p] [dict get $own rin_n]
 }
 
-# column 6: rect5 and its couplings
+# draw column 6, rect5 and its couplings
 column 6 tap {inp OUTP inn OUTN rp r5p rn r5n rin_p r5p rin_n r5n \
     taila r5_taila tailb r5_tailb da r5_da ea r5_ea db r5_db eb r5_eb}
 rectifier 6 5 r5p r5n
 taps 6 OUTP OUTN r5p r5n
 
-# signals between neighbouring columns: rect0's inputs back to column 0, each stage's
+# hop between neighbouring columns: rect0's inputs back to column 0, each stage's
 # outputs on to the next column's couplings
 hop 0 r0p 1 0
 hop 0 r0n 1 0
@@ -629,7 +629,7 @@ foreach {net role} {INP outp INN outn} {
 
 # ---- checks and drawing of the wiring
 
-# every row within its column
+# check that every row stays within its column
 dict for {key x} $cursor {
     lassign $key column row
     set kind [expr {$column == 0 ? "loss" : ($column == 6 ? "tap" : "stage")}]
@@ -637,7 +637,7 @@ dict for {key x} $cursor {
     if {$x - $gap > $limit + 0.01} {error "row $row of column $column ends at $x, past $limit"}
 }
 
-# every place where two straps of different nets come closer than Metal2 allows
+# check that no two straps of different nets come closer than Metal2 allows
 set sorted [lsort -real -index 0 $straps]
 for {set i 0} {$i < [llength $sorted]} {incr i} {
     lassign [lindex $sorted $i] x y1 y2 net
@@ -650,7 +650,7 @@ for {set i 0} {$i < [llength $sorted]} {incr i} {
     }
 }
 
-# tracks on Metal3, with trunks over the whole core
+# draw the tracks on Metal3, with the trunks over the whole core
 set core_right [expr {$next_x - $column_gap}]
 dict for {net place} $trunks {
     dict lappend track_x "[lindex $place 0] [lindex $place 1] $net" 0 $core_right
@@ -673,7 +673,7 @@ dict for {place list} $spans {
     }
 }
 
-# lanes on Metal4 and their vias to the tracks
+# draw the lanes on Metal4 and their vias to the tracks
 dict for {key ys} $lane_y {
     set x [dict get $lane_x $key]
     set a [tcl::mathfunc::min {*}$ys]
@@ -682,7 +682,7 @@ dict for {key ys} $lane_y {
 }
 foreach place [dict keys $taps] {via 3 {*}$place}
 
-# port labels: trunks at the core's left edge, signals at the foot of their lanes
+# label the ports, trunks at the core's left edge and signals at the foot of their lanes
 dict for {net place} $trunks {
     set ty [track_y {*}$place]
     box values 0um [snap [expr {$ty - 0.1}]]um 0.2um [snap [expr {$ty + 0.1}]]um
