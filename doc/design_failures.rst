@@ -655,8 +655,8 @@ Fingers extracted one by one
    because Magic makes a device of every gate region. Only fewer fingers give
    fewer instances. The cascoded core drawn with eight fingers a side had 468
    MOS instances, and the present one has 338. The core_gain bench at tt took
-   26.1 to 31.3 s before and 25.4 to 26.0 s after (extracted,
-   `signoff sim signoff/atil_core.toml core_gain --corner tt -j 1`, three and
-   three runs on a shared machine), so the transistors are not what makes the
-   extracted core slow. Its netlist still holds 376 resistor segments and
-   about 4,480 capacitors.
+   26.1 to 31.3 s (median 29.6 s of five runs) before and 22.0 to 27.8 s
+   (median 23.0 s of four runs) after (extracted,
+   `signoff sim signoff/atil_core.toml core_gain --corner tt -j 1` on a shared
+   machine), about a fifth less. The netlist still holds 376 resistor
+   segments and about 4,480 capacitors.
