@@ -18,15 +18,22 @@ xcore2c casc ng rb VSS sg13_lv_nmos w=20u l=0.3u
 xcore2d casc ng rb VSS sg13_lv_nmos w=20u l=0.3u
 * The 4x side is cascoded at the drain voltage of the 1x side. Without it,
 * drain-induced barrier lowering moves the master current by about 45 %/V.
-xcorecas1 cg cg ng VSS sg13_lv_nmos w=10u l=2u
-xcorecas2 cut cg casc VSS sg13_lv_nmos w=40u l=2u
+* The cascode's gain is boosted by a 1x unit on its own copy current, which
+* holds the 4x drains at the 1x unit's gate drop whatever VDD does to the top.
+* A narrower booster would hold them higher, but then the cascode runs out of
+* drain voltage at ss, -40 C and 1.08 V.
+xcorecas1 cg cg ng VSS sg13_lv_nmos w=40u l=2u
+xcorecas2 cut cgb casc VSS sg13_lv_nmos w=40u l=2u
+xboost cgb casc VSS VSS sg13_lv_nmos w=20u l=0.3u
+xmir6 cgb pg VDD VDD sg13_lv_pmos w=24u l=6u
+xcboost cgb VSS cap_cmim w=10u l=10u
 * series switch, so the off cascode never holds the full supply and leaks
-xcut pg en_i cut VSS sg13_lv_nmos w=2u l=1u
+xcut pg en_i cut VSS sg13_lv_nmos w=8u l=0.5u
 * l=6u for output resistance, so the mirror ratio moves little with VDD
 xmir1 cg pg VDD VDD sg13_lv_pmos w=24u l=6u
 xmir2 pg pg VDD VDD sg13_lv_pmos w=24u l=6u
-* about 4.6 kOhm sets 10 uA at tt and 27 C
-xrb rb VSS VSS rppd w=2u l=35.5u b=0
+* about 4.1 kOhm sets 10 uA at tt and 27 C
+xrb rb VSS VSS rppd w=2u l=31.7u b=0
 xcpg pg VDD cap_cmim w=6u l=6u
 
 * start-up
@@ -86,6 +93,7 @@ xcc zero VCM cap_cmim w=20u l=20u
 * power-down clamps
 xoffng ng en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xoffcg cg en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xoffcgb cgb en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xoffpg pg en_i VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xoffnb NB en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xoffny ny en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u

@@ -24,12 +24,13 @@ xc1 OUTN VCP dn VSS sg13_lv_nmos w=40u l=0.2u
 xc2 OUTP VCP dp VSS sg13_lv_nmos w=40u l=0.2u
 
 * loads, 40 uA times RL sets the limited level
-* About 5% of each load is rsil, whose positive tempco makes up the cascode's
-* output conductance, which rises with temperature.
-xrl1 VDD ln VSS rppd w=1u l=24.94u b=0
-xrl2 VDD lp VSS rppd w=1u l=24.94u b=0
-xrs1 ln OUTN VSS rsil w=0.5u l=24u b=0
-xrs2 lp OUTP VSS rsil w=0.5u l=24u b=0
+* About 17% of each load is rsil. Its positive tempco makes up the fall of the
+* pairs' gm/ID against the core's and the cascode's output conductance, both
+* of which grow with temperature.
+xrl1 VDD ln VSS rppd w=1u l=22.07u b=0
+xrl2 VDD lp VSS rppd w=1u l=22.07u b=0
+xrs1 ln OUTN VSS rsil w=0.5u l=83u b=0
+xrs2 lp OUTP VSS rsil w=0.5u l=83u b=0
 
 * tail, four copies of the NB reference
 * m=4 shares one mismatch draw and keeps the core's transient cheap.
