@@ -51,7 +51,7 @@ class TrimLaw:
     slope_step: float = 0.0135
     slope_mid: int = 16
     slope_max: int = 31
-    intercept_step: float = -0.002
+    intercept_step: float = -0.00375
     intercept_mid: int = 32
     intercept_max: int = 63
 

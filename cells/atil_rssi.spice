@@ -83,11 +83,13 @@ xppm ppx ptg VDD VDD sg13_lv_pmos w=16u l=8u ng=2 m=8
 xppx ppx vrs ptg VDD sg13_lv_pmos w=16u l=0.5u ng=2
 xptc ISUM ptg VDD VDD sg13_lv_pmos w=16u l=8u ng=2 m={nptat}
 
-* intercept reference, one cascoded stack into 34 units for a 73.5 nA step
+* intercept reference, one cascoded stack into 17 units for a 147 nA step
+* The step is about 3.9 mV at the RSSI, so the 6 bits span the 120 mV spread of
+* the untrimmed intercept between the slow and fast corners.
 xlsn lsc NC ls1 VSS sg13_lv_nmos w=2u l=0.5u
 xlsx PL NC lsc VSS sg13_lv_nmos w=5u l=0.5u
 xlsu ls1 NR VSS VSS sg13_lv_nmos w=1u l=2u
-xlpd PL PL VDD VDD sg13_lv_pmos w=1u l=4u m=34
+xlpd PL PL VDD VDD sg13_lv_pmos w=1u l=4u m=17
 
 * power-down, lift the mirror gates
 xpupd pgate ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u

@@ -39,8 +39,9 @@ def test_trim_recovers_line(slope_error, intercept_error):
     vin = np.logspace(0, 2, 9) * 1e-3
     swept = rssi(vin, result.slope_code, result.intercept_code)
     # half a slope step over 20 dB and half an intercept step
-    assert trim.error_db(vin, swept) < 0.35
-    assert abs(result.pivot_error_db) < 0.15
+    half_step_db = abs(LAW.intercept_step) / 2 / trim.SLOPE_V_PER_DB
+    assert trim.error_db(vin, swept) < 0.2 + half_step_db
+    assert abs(result.pivot_error_db) < half_step_db + 0.01
 
 
 def test_slope_code_direction():
@@ -58,9 +59,9 @@ def test_intercept_code_direction():
     high = trim.run_trim(read, LAW, log=lambda _: None).intercept_code
     read, _ = synthetic(0.0, -0.02)
     low = trim.run_trim(read, LAW, log=lambda _: None).intercept_code
-    # RSSI 20 mV high and a step of -2 mV a code: ten codes up
-    assert high == 42
-    assert low == 22
+    # RSSI 20 mV high and a step of -3.75 mV a code: five codes up
+    assert high == 37
+    assert low == 27
 
 
 def test_untrimmed_error_is_large():
