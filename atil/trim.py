@@ -43,9 +43,10 @@ class TrimLaw:
     """How the two codes move the RSSI.
 
     slope_step is the relative change of the transimpedance per slope code.
-    intercept_step is the RSSI change per intercept code at the middle slope
-    code (negative where a larger code lowers the RSSI); it scales with the
-    transimpedance like every current into the summing node.
+    intercept_step is the RSSI change per intercept code where the slope reads
+    12 mV/dB (negative where a larger code lowers the RSSI). It scales with the
+    transimpedance like every current into the summing node, and so with the
+    measured slope, because the rectifier and DAC currents share one reference.
     """
 
     slope_step: float = 0.0135
@@ -91,8 +92,11 @@ def choose_slope_code(low, high, law):
     return int(codes[np.argmin(np.abs(slopes - SLOPE_V_PER_DB))])
 
 
-def choose_intercept_code(pivot_error, slope_code, law):
-    step = law.intercept_step * law.gain(slope_code) / law.gain(law.slope_mid)
+def choose_intercept_code(pivot_error, slope, law):
+    """Intercept code for a pivot error read where the slope is slope (V/dB)."""
+    if not slope > 0:
+        raise TrimError(f"slope {slope} V/dB cannot scale the intercept step")
+    step = law.intercept_step * slope / SLOPE_V_PER_DB
     code = law.intercept_mid - int(round(pivot_error / step))
     return int(min(max(code, 0), law.intercept_max))
 
@@ -127,8 +131,8 @@ def run_trim(read, law=TrimLaw(), log=print):
     read(slope_code, intercept_code) returns the RSSI at 3 mV and at 100 mV.
     The slope code is chosen from a reading at mid codes by the nominal law and
     corrected once from a reading at that code. The intercept code is then set
-    from a reading at the final slope code (the slope code scales the intercept
-    step and the offset), and a last reading checks the result.
+    from a reading at the final slope code, whose slope scales the intercept
+    step, and a last reading checks the result.
     """
     readings = []
 
@@ -151,7 +155,7 @@ def run_trim(read, law=TrimLaw(), log=print):
             low, high = take(slope_code, law.intercept_mid)
 
     error = _pivot_error(low, high)
-    intercept_code = choose_intercept_code(error, slope_code, law)
+    intercept_code = choose_intercept_code(error, _slope(low, high), law)
     log(f"trim: pivot error {error * 1e3:.2f} mV, intercept code {intercept_code}")
 
     low, high = take(slope_code, intercept_code)

@@ -14,14 +14,15 @@ def synthetic(slope_error, intercept_error_v, law=LAW, true_step=None):
 
     Returns a reader for run_trim and a function of (vin, codes) for sweeps.
     Slope errors and the slope code both pivot about 0.7 V, the summing node,
-    because the summed current crosses zero there.
+    because the summed current crosses zero there. The slope error stands for
+    the transimpedance's spread, so it scales the DAC's offset as well.
     """
     step = law.slope_step if true_step is None else true_step
 
     def rssi(vin, slope_code, intercept_code):
         gain = 1.0 + step * (slope_code - law.slope_mid)
         raw = 0.7 + (trim.ideal_rssi(vin) - 0.7) * (1 + slope_error) + intercept_error_v
-        offset = law.intercept_step * (intercept_code - law.intercept_mid)
+        offset = law.intercept_step * (intercept_code - law.intercept_mid) * (1 + slope_error)
         return 0.7 + gain * (raw - 0.7 + offset)
 
     def read(slope_code, intercept_code):
@@ -119,3 +120,17 @@ def test_refine_slope_code_flat_step():
     assert trim.refine_slope_code((15, 0.012116), (16, 0.012121), LAW) == 15
     # a reading that moves the wrong way is taken at half the nominal step
     assert trim.refine_slope_code((16, 0.0125), (12, 0.0127), LAW) == 4
+
+
+def test_intercept_step_follows_slope():
+    # 37.5 mV high where the slope reads 10% steep: nine codes of 4.125 mV
+    assert trim.choose_intercept_code(0.0375, 0.0132, LAW) == 41
+    assert trim.choose_intercept_code(-0.0375, 0.0132, LAW) == 23
+    assert trim.choose_intercept_code(0.0375, 0.012, LAW) == 42
+
+
+def test_intercept_code_bad_slope_fails():
+    with pytest.raises(TrimError):
+        trim.choose_intercept_code(0.01, 0.0, LAW)
+    with pytest.raises(TrimError):
+        trim.choose_intercept_code(0.01, float("nan"), LAW)
