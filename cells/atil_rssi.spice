@@ -1,6 +1,6 @@
 * ATIL RSSI amplifier, filter and intercept trim
 .subckt atil_rssi ISUM VCAS RSSI EN INT0 INT1 INT2 INT3 INT4 INT5 SLP0 SLP1 SLP2 SLP3 SLP4 VCM NB NR NC VDD VSS
-+ rdelta=106u rdrain=160u noff=42 nptat=7
++ rdelta=106u rdrain=160u noff=40 nptat=8
 
 * buffer the enable
 xenbn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.2u
@@ -74,9 +74,11 @@ xof ISUM pgate VDD VDD sg13_lv_pmos w=8u l=8u m={noff}
 
 * temperature term, a PTAT current from the NB line into ISUM
 * VREF follows VCM, which rises about 0.7 mV/K. This current takes that back
-* at the RSSI, so the RSSI holds over temperature at fixed codes. The input
-* drain is held near VREF as in the mirror above, so the copies do not move
-* with supply.
+* at the RSSI, so the RSSI holds over temperature at fixed codes. Eight units
+* are one more than VREF's rise alone needs, because the trimmed RSSI still
+* read high when hot at fast and low when cold at slow. The input drain is
+* held near VREF as in the mirror above, so the copies do not move with
+* supply.
 xpsc ptg NC psc VSS sg13_lv_nmos w=4u l=0.5u
 xpsn psc NB VSS VSS sg13_lv_nmos w=4u l=2u
 xppm ppx ptg VDD VDD sg13_lv_pmos w=16u l=8u ng=2 m=8
