@@ -236,6 +236,65 @@ Slope rose with temperature
    feedback string. About 15% of the string's base resistor is now rhigh, and
    the tilt at tt is within 0.3 dB at both ends.
 
+Intercept code at the end of its range
+   The trim set intercept code 63, the end of the range, at slow and 0 at
+   fast, against 8 to 55 (rssi_trim at 85 C and 1.08 V, commit 9a4f059,
+   schematic). Before the intercept step the RSSI at 10 mV read 62 mV high at
+   slow (slope code 9) and 69 mV low at fast (slope code 24), and the DAC
+   covered 64 mV each way.
+
+   VCM is not the cause. At 27 C and 1.2 V the replica pair's source node
+   sits at 0.343, 0.332 and 0.347 V at tt, slow and fast, because the NB gate
+   drop in VCM and the pair's gate drop cancel. The spread comes from the diode
+   xvrc on top of the resistor drop in VREF (0.188, 0.226 and 0.151 V), which
+   moves VREF by +40 mV and -46 mV, and from the temperature term. That term
+   is an NB copy, which follows 1/rppd, into a transimpedance that the slope
+   trim holds at the same value at every corner, so it moves the RSSI about
+   21 mV each way (operating points of the macro at zero input and mid codes,
+   schematic). A resistor in place of the diode does not help. Fed from the NR
+   line its drop spreads 10% with rppd, and fed from the NB line it rises with
+   temperature, which doubles the temperature term and its spread. A pedestal
+   without spread needs a reference that holds over process and temperature,
+   which the macro does not have.
+
+   The DAC's unit current is now 147 nA (17 units in the reference instead of
+   34), which gives 3.75 mV a code (0.31 dB) at the RSSI, and four fewer
+   offset fingers keep tt at code 32. The trim scales the intercept step by the
+   slope read at the final slope code instead of by the nominal law, because
+   the slope code makes up for the resistor spread and leaves the trimmed
+   transimpedance, and with it the step, the same at every corner. At fast and
+   code 24 the law had put the step at 4.15 mV where it was 3.78 mV.
+   With the temperature term of "Trimmed RSSI low at 85 C and 1.08 V" the
+   trim sets intercept codes 33, 51 and 14 with slope codes 16, 9 and 24 at
+   tt, slow and fast (rssi_trim, commit 6fbbc76, schematic).
+
+Trimmed RSSI low at 85 C and 1.08 V
+   The whole run of commit f85e869 read 2.40 dB at fast, 2.21 dB at tt and
+   2.07 dB at slow at 85 C and 1.08 V, with the RSSI 20 to 35 mV low, because
+   the chain gain fell at low supply and when hot and VREF followed VCM down.
+   With the stage pairs cascoded on VCP the same bench reads 0.47 dB at tt,
+   0.38 dB at slow and 0.38 dB at fast there (rssi_trim, commit 9a4f059,
+   schematic). The trimmed RSSI then tilted with temperature. At 1.08 V it read
+   up to 24 mV low at -40 C at slow (2.04 dB) and up to 9 mV high at 85 C at
+   fast (rssi_trim with --temps=-40,27,85, commit 5642ae6, schematic). The
+   temperature term has eight units in place of seven, and two fewer offset
+   fingers hold the intercept. The table gives the largest error over 1 to
+   100 mV after a trim at 27 C and 1.2 V (rssi_trim with --temps=-40,27,85,
+   commit 6fbbc76, schematic).
+
+   ======  ======  ========  ========  ========
+   corner  supply  -40 C     27 C      85 C
+   ======  ======  ========  ========  ========
+   tt      1.08 V  0.75 dB   0.48 dB   0.27 dB
+   slow    1.08 V  1.34 dB   0.27 dB   0.66 dB
+   fast    1.08 V  0.67 dB   0.35 dB   0.24 dB
+   slow    1.32 V  0.82 dB   0.73 dB   0.99 dB
+   ======  ======  ========  ========  ========
+
+   The worst case is slow at -40 C and 1.08 V, where the RSSI reads 16 mV low
+   at 1 mV and 6 mV low at 100 mV, from the chain gain that falls when cold
+   (see "Temperature drift left by the chain gain").
+
 Trim and benches
 ----------------
 
@@ -436,22 +495,12 @@ Summing node above the sources at ss, 85 C and 1.08 V
    rise above 75% of its present value at code 16, so it was not built. A
    lower rectifier common mode (VCM in the bias cell) would close the case.
 
-Reference follows VCM over process and supply
-   VREF is VCM plus a resistor drop, so VCM's spread (0.608 V at ff to 0.687 V
-   at ss at 27 C) reaches the RSSI one to one. The trim then sets intercept
-   code 58 at slow and 2 at fast, against 8 to 55 (rssi_trim at slow, 85 C,
-   1.08 V and at fast, 85 C, 1.32 V, schematic).
-
-Supply reaches the RSSI through the bias lines
-   From 1.2 V to 1.32 V at tt the RSSI at 3 mV rises 13.3 mV (probe run at mid
-   codes, schematic). VREF takes 4.8 mV of it, because VCM moves 10.6 mV
-   between 1.08 V and 1.32 V. Most of the rest is the chain gain, because the
-   constant-gm core's current, and with it every stage's gm, rises 1.6% over
-   the same step (NB copy in the RSSI block, 9.43 uA to 9.56 uA). The trimmed
-   error at tt is then 1.78 dB at 27 C and 1.32 V, and 3.08 dB at 85 C and
-   1.08 V, where the RSSI reads 33 mV low at 1 mV and 10 mV low at 100 mV
-   (rssi_trim, schematic), against 0.3 dB for the supply alone. Both causes
-   lie in the bias cell.
+Supply reaches the RSSI through VCM
+   VREF follows VCM, which moves 10.6 mV between 1.08 V and 1.32 V at tt
+   (operating point of the macro, schematic), and so does the RSSI at every
+   level. The rest of the supply's path, through the chain gain, shrank when
+   the stage pairs were cascoded on VCP (see "Trimmed RSSI low at 85 C and
+   1.08 V"). VCM's supply coefficient lies in the bias cell.
 
 Temperature drift left by the chain gain
    At fixed mid codes the RSSI moves up to 0.65 dB from 27 C to -40 C and

@@ -134,7 +134,9 @@ in ``signoff/pending`` with its figure.
        slow clamps at 63. VREF was 5 uA through rppd and spread 70 mV each way.
      - high
      - VREF from a replica of the rectifier pair and cascode stack gated by
-       VCM; slope and intercept centred at mid codes at tt.
+       VCM; slope and intercept centred at mid codes at tt. The replica's
+       diode and the temperature term still move the untrimmed intercept by
+       about 65 mV each way, so the intercept DAC steps 3.75 mV a code.
      - Rows ``slope_code`` (4 to 27) and ``intercept_code`` (8 to 55) on the
        codes that ``rssi_trim`` prints at every corner.
    * - R11
