@@ -496,9 +496,9 @@ Summing node above the sources at ss, 85 C and 1.08 V
    lower rectifier common mode (VCM in the bias cell) would close the case.
 
 Supply reaches the RSSI through VCM
-   VREF follows VCM, which moves 10.6 mV between 1.08 V and 1.32 V at tt
-   (operating point of the macro, schematic), and so does the RSSI at every
-   level. The rest of the supply's path, through the chain gain, shrank when
+   VREF follows VCM, which moves 5.0 mV between 1.08 V and 1.32 V at tt (VREF
+   5.2 mV, operating points of the macro at zero input and mid codes,
+   schematic), and so does the RSSI at every level. The rest of the supply's path, through the chain gain, shrank when
    the stage pairs were cascoded on VCP (see "Trimmed RSSI low at 85 C and
    1.08 V"). VCM's supply coefficient lies in the bias cell.
 
