@@ -288,7 +288,9 @@ Trimmed RSSI low at 85 C and 1.08 V
    tt      1.08 V  0.75 dB   0.48 dB   0.27 dB
    slow    1.08 V  1.34 dB   0.27 dB   0.66 dB
    fast    1.08 V  0.67 dB   0.35 dB   0.24 dB
+   tt      1.32 V  0.57 dB   0.81 dB   0.92 dB
    slow    1.32 V  0.82 dB   0.73 dB   0.99 dB
+   fast    1.32 V  0.77 dB   0.49 dB   0.74 dB
    ======  ======  ========  ========  ========
 
    The worst case is slow at -40 C and 1.08 V, where the RSSI reads 16 mV low
