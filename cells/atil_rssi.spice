@@ -1,6 +1,6 @@
 * ATIL RSSI amplifier, filter and intercept trim
 .subckt atil_rssi ISUM VCAS RSSI EN INT0 INT1 INT2 INT3 INT4 INT5 SLP0 SLP1 SLP2 SLP3 SLP4 VCM NB NR NC VDD VSS
-+ rdelta=106u rdrain=160u noff=46 nptat=7
++ rdelta=106u rdrain=160u noff=40 nptat=8
 
 * buffer the enable
 xenbn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.2u
@@ -74,20 +74,24 @@ xof ISUM pgate VDD VDD sg13_lv_pmos w=8u l=8u m={noff}
 
 * temperature term, a PTAT current from the NB line into ISUM
 * VREF follows VCM, which rises about 0.7 mV/K. This current takes that back
-* at the RSSI, so the RSSI holds over temperature at fixed codes. The input
-* drain is held near VREF as in the mirror above, so the copies do not move
-* with supply.
+* at the RSSI, so the RSSI holds over temperature at fixed codes. Eight units
+* are one more than VREF's rise alone needs, because the trimmed RSSI still
+* read high when hot at fast and low when cold at slow. The input drain is
+* held near VREF as in the mirror above, so the copies do not move with
+* supply.
 xpsc ptg NC psc VSS sg13_lv_nmos w=4u l=0.5u
 xpsn psc NB VSS VSS sg13_lv_nmos w=4u l=2u
 xppm ppx ptg VDD VDD sg13_lv_pmos w=16u l=8u ng=2 m=8
 xppx ppx vrs ptg VDD sg13_lv_pmos w=16u l=0.5u ng=2
 xptc ISUM ptg VDD VDD sg13_lv_pmos w=16u l=8u ng=2 m={nptat}
 
-* intercept reference, one cascoded stack into 34 units for a 73.5 nA step
+* intercept reference, one cascoded stack into 17 units for a 147 nA step
+* The step is about 3.9 mV at the RSSI, so the 6 bits span the 120 mV spread of
+* the untrimmed intercept between the slow and fast corners.
 xlsn lsc NC ls1 VSS sg13_lv_nmos w=2u l=0.5u
 xlsx PL NC lsc VSS sg13_lv_nmos w=5u l=0.5u
 xlsu ls1 NR VSS VSS sg13_lv_nmos w=1u l=2u
-xlpd PL PL VDD VDD sg13_lv_pmos w=1u l=4u m=34
+xlpd PL PL VDD VDD sg13_lv_pmos w=1u l=4u m=17
 
 * power-down, lift the mirror gates
 xpupd pgate ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
