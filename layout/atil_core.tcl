@@ -12,7 +12,8 @@ array set size {
     stage_tail       {w 4    l 2     ng 1 m 4 fingers 4}
     stage_switch_n   {w 2    l 0.13  ng 1 m 1 fingers 1}
     stage_switch_p   {w 2    l 0.13  ng 1 m 1 fingers 1}
-    stage_load       {w 1    l 26.8  segments 2}
+    stage_load       {w 1    l 24.94 segments 2}
+    stage_load_rsil  {w 0.5  l 24    segments 1}
     stage_settle     {w 0.5  l 237   segments 6}
     stage_bias       {w 0.5  l 1000  segments 25}
     stage_couple     {w 44.7 l 44.7}
@@ -50,8 +51,8 @@ set tracks {
     1 {VSS 0 taila 1 tailb 2 da 3 ea 4 eb 5 db 6 VDD 7 ISUM 8}
     2 {VCAS 0 gn 1 VSS 2 NB 3 FS 4 gp 5}
     3 {gp 0 fsp 1 tail 2 fsn 3 gn 4 VSS 5 dn 6 dp 7 outn 8 outp 9 ln 0 lp 1 lsp 2 lsn 3}
-    4 {VCP 0 jn 1 jp 2 FSB 3 jd 4}
-    5 {VDD 0 outn 1 fsn 2 outp 3 gp 4 fsp 5 gn 6 lsn 1 lsp 2 ln 3 lp 4}
+    4 {VCP 0 jn 1 jp 2 FSB 3 jd 4 VDD 1}
+    5 {VDD 0 outn 1 fsn 2 outp 3 gp 4 fsp 5 gn 6 lsn 1 lsp 2 ln 3 lp 4 jp 2 jn 5}
     6 {fsn 0 VCM 1 fsp 2 rn 0 rp 2}
     7 {gp 0}
 }
@@ -220,7 +221,7 @@ set row_cells [list \
     1 [list [finger sg13_lv_nmos rect_casc_large top]] \
     2 [list [finger sg13_lv_nmos stage_pair] [finger sg13_lv_nmos stage_tail] [finger sg13_lv_nmos loss_tail]] \
     3 [list [finger sg13_lv_nmos stage_casc top]] \
-    4 [list [segment rppd stage_load] [segment rppd loss_load] [finger sg13_lv_pmos stage_switch_p]] \
+    4 [list [segment rppd stage_load] [segment rsil stage_load_rsil] [segment rppd loss_load] [finger sg13_lv_pmos stage_switch_p]] \
     5 [list [capacitor stage_couple] [segment rhigh stage_bias] [segment rppd stage_settle]] \
     6 [list [capacitor stage_couple] [segment rhigh stage_bias] [segment rppd stage_settle]]]
 
@@ -382,6 +383,52 @@ proc interleave {column row entry generator names} {
         }
     }
 }
+# join two placed pins of the same height on Metal1 and Metal2
+proc joint {cell_a place_a pin_a cell_b place_b pin_b} {
+    global info
+    lassign $place_a ax ay
+    lassign $place_b bx by
+    lassign [dict get [lindex $info($cell_a) 1] $pin_a] pax pay
+    lassign [dict get [lindex $info($cell_b) 1] $pin_b] pbx pby
+    set x1 [expr {min($ax + $pax, $bx + $pbx) - 0.18}]
+    set x2 [expr {max($ax + $pax, $bx + $pbx) + 0.18}]
+    set y1 [expr {min($ay + $pay, $by + $pby) - 0.1}]
+    set y2 [expr {max($ay + $pay, $by + $pby) + 0.1}]
+    foreach layer {metal1 metal2} {paint_box $layer $x1 $y1 $x2 $y2}
+}
+
+# draw a stage's loads, each two rppd segments from VDD to its inner node and rsil on to
+# its output, in the order P N rsil_N rsil_P P N
+# The rsil pieces stand side by side between rppd segments, each joined at the bottom to the
+# rppd segment beside it with no track or via, because contact and wire resistance in series
+# with the 340 Ohm rsil would show in its share of the tempco. The N and P sides are mirror
+# images, so their joints, tracks and neighbours match.
+proc loads {column s out_n out_p} {
+    if {[segments stage_load] != 2} {error "stage loads are drawn as two rppd segments a side"}
+    if {[segments stage_load_rsil] != 1} {error "stage rsil loads are drawn as one piece"}
+    set rppd_n [segment rppd stage_load]
+    set rppd_p [segment rppd stage_load]
+    set rsil [segment rsil stage_load_rsil]
+    set jn ${s}loadn_1
+    set jp ${s}loadp_1
+
+    put $column 4 $rppd_p [list R1 $jp R2 VDD]
+    set inner_n [put $column 4 $rppd_n [list R1 $jn]]
+
+    # Keep the rsil pair's EXTBlock 0.4 um or more from the rppd pSD. A narrower gap is closed
+    # by layout/finish.py, and the rsil contacts under the rppd's EXTBlock then fail Rppd.c.
+    skip $column 4 0.5
+    set rsil_n [put $column 4 $rsil [list R1 $out_n]]
+    set rsil_p [put $column 4 $rsil [list R1 $out_p]]
+    skip $column 4 0.5
+    set inner_p [put $column 4 $rppd_p [list R1 $jp]]
+    put $column 4 $rppd_n [list R1 $jn R2 VDD]
+
+    # join each rsil to its rppd at their bottom heads
+    joint $rppd_n $inner_n R2 $rsil $rsil_n R2
+    joint $rsil $rsil_p R2 $rppd_p $inner_p R2
+}
+
 proc repeat {letter count} {
     return [lrepeat $count $letter]
 }
@@ -496,8 +543,8 @@ proc stage {column index} {
     fingers_row $column 3 [list {*}$half {*}[repeat D [fingers stage_casc]] {*}$half] $devices
     put $column 3 atil_ptap_casc {T VSS}
 
-    # interleave the loads, then place the PMOS switches around their well tie
-    interleave $column 4 stage_load rppd [list [list ${s}loadn VDD $out_n] [list ${s}loadp VDD $out_p]]
+    # draw the loads, then place the PMOS switches around their well tie
+    loads $column $s $out_n $out_p
     skip $column 4 1.0
     set p [finger sg13_lv_pmos stage_switch_p]
     set well [put $column 4 $p [list D $gp G FSB S ${s}fsp]]
