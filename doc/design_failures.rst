@@ -660,3 +660,25 @@ Fingers extracted one by one
    `signoff sim signoff/atil_core.toml core_gain --corner tt -j 1` on a shared
    machine), about a fifth less. The netlist still holds 376 resistor
    segments and about 4,480 capacitors.
+
+Joint tracks on the supply's track
+   The first drawing of the stage loads as rppd and rsil in series stopped on
+   its own check: the tracks of VDD and s1_loadn_1 overlapped on track 0 of
+   channel 5. The rppd segments now have their VDD ends at the bottom, so that
+   the joint between each rppd and its rsil needs no track, and the joints
+   between the two rppd segments of a side moved up to channel 5. A net's
+   track runs wherever that net has pins in the channel, and VDD has pins on
+   track 0 in every column. The joints now share places with fsn and fsp,
+   whose tracks start at the PMOS switches, beyond the loads.
+
+rsil contacts taken for rppd contacts
+   The KLayout deck then gave 20 Rppd.c errors (SalBlock space to Cont, at
+   least and at most 0.2 um), four a stage, at the rsil contacts. Magic writes
+   EXTBlock for rsil itself, unlike rppd and rhigh, and with the rsil pair
+   0.5 um from the rppd segments that EXTBlock came within 0.14 um of the rppd
+   pSD. layout/finish.py closes gaps under 0.4 um, so it merged the two, and
+   the deck counted the rsil contacts as contacts of an rppd under its
+   EXTBlock. The rsil pair now stands 1.0 um from the rppd segments on either
+   side, which leaves 0.64 um between the EXTBlocks, and the rsil needs no
+   layer from layout/finish.py. `signoff run signoff/atil_core.toml` then
+   passes with core_gain at 49.97, 48.77 and 49.98 dB at tt, slow and fast.
