@@ -41,7 +41,8 @@ wrdata rssi.txt v(rssi)
 
 
 def readings(folder, name, header, netlist, levels_mv, slope_code, intercept_code):
-    spice.run(deck(header, netlist, levels_mv, slope_code, intercept_code), folder, name)
+    text = deck(header, netlist, levels_mv, slope_code, intercept_code)
+    spice.run_cached(text, folder, name, ["rssi.txt"])
     table = measure.load_wrdata(os.path.join(folder, "rssi.txt"), ["time", "v(rssi)"])
     os.replace(os.path.join(folder, "rssi.txt"), os.path.join(folder, name + ".txt"))
     return [measure.window_mean(table["time"], table["v(rssi)"], (k + 1) * STEP_S - 1e-6,
