@@ -156,10 +156,13 @@ def run_cached(deck, folder, name, outputs, cache=None):
 
         # copy a stored result into this run's folder
         if os.path.isdir(entry):
-            for output in outputs:
-                shutil.copyfile(os.path.join(entry, output), os.path.join(folder, output))
-            with open(os.path.join(entry, "ngspice.log")) as handle:
-                log = handle.read()
+            try:
+                for output in outputs:
+                    shutil.copyfile(os.path.join(entry, output), os.path.join(folder, output))
+                with open(os.path.join(entry, "ngspice.log")) as handle:
+                    log = handle.read()
+            except OSError as error:
+                raise SpiceError(f"kept run {entry} is incomplete: {error}") from error
             with open(os.path.join(folder, name + ".log"), "w") as handle:
                 handle.write(f"* reused run {key}\n{log}")
             print(f"spice: {name} reuses run {key[:12]}", file=sys.stderr)

@@ -137,3 +137,12 @@ def test_parallel_callers_wait_for_one_run(tmp_path, monkeypatch):
         thread.join()
     assert len(simulated) == 1
     assert [output(path) for path in paths] == pytest.approx([0.5] * 3, abs=1e-6)
+
+
+def test_damaged_entry_fails(tmp_path):
+    cache = str(tmp_path / "cache")
+    first = folder(tmp_path, "a")
+    spice.run_cached(divider("1k"), first, "run", ["out.txt"], cache)
+    os.remove(os.path.join(cache, spice.run_key(divider("1k"), first), "out.txt"))
+    with pytest.raises(SpiceError):
+        spice.run_cached(divider("1k"), folder(tmp_path, "b"), "run", ["out.txt"], cache)
