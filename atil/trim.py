@@ -64,7 +64,7 @@ class TrimResult:
     slope_code: int
     intercept_code: int
     readings: list
-    pivot_error_db: float
+    pivot_error_db: float | None
 
 
 def _check_pair(pair):
@@ -121,14 +121,16 @@ def refine_slope_code(first, second, law):
     return int(min(max(round(code), 0), law.slope_max))
 
 
-def run_trim(read, law=TrimLaw(), log=print):
+def run_trim(read, law=TrimLaw(), log=print, check=True):
     """Set both codes from readings at 3 mV and 100 mV.
 
     read(slope_code, intercept_code) returns the RSSI at 3 mV and at 100 mV.
     The slope code is chosen from a reading at mid codes by the nominal law and
     corrected once from a reading at that code. The intercept code is then set
     from a reading at the final slope code (the slope code scales the intercept
-    step and the offset), and a last reading checks the result.
+    step and the offset), and a last reading checks the result. The check sets
+    no code, so a caller that judges the trimmed part with a sweep of its own
+    can leave it out (check=False, and pivot_error_db is None).
     """
     readings = []
 
@@ -153,6 +155,8 @@ def run_trim(read, law=TrimLaw(), log=print):
     error = _pivot_error(low, high)
     intercept_code = choose_intercept_code(error, slope_code, law)
     log(f"trim: pivot error {error * 1e3:.2f} mV, intercept code {intercept_code}")
+    if not check:
+        return TrimResult(slope_code, intercept_code, readings, None)
 
     low, high = take(slope_code, intercept_code)
     pivot_error_db = _pivot_error(low, high) / SLOPE_V_PER_DB

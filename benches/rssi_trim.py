@@ -88,7 +88,8 @@ def main(argv=None):
         return readings(folder, f"trim{count[0]}", trim_header, netlist, levels,
                         slope_code, intercept_code)
 
-    result = trim.run_trim(read, log=lambda text: print(text, file=sys.stderr))
+    # The sweep below judges the trimmed part, so the trim's own check reading is left out.
+    result = trim.run_trim(read, log=lambda text: print(text, file=sys.stderr), check=False)
     first = result.readings[0]
     raw = trim.error_db(np.array(levels) * 1e-3, np.array(first[2:]))
     print(f"slope_code = {result.slope_code}")

@@ -118,3 +118,13 @@ def test_refine_slope_code_flat_step():
     assert trim.refine_slope_code((15, 0.012116), (16, 0.012121), LAW) == 15
     # a reading that moves the wrong way is taken at half the nominal step
     assert trim.refine_slope_code((16, 0.0125), (12, 0.0127), LAW) == 4
+
+
+@pytest.mark.parametrize("slope_error", [-0.15, 0.0, 0.15])
+def test_trim_without_check_sets_the_same_codes(slope_error):
+    read, _ = synthetic(slope_error, 0.03)
+    checked = trim.run_trim(read, LAW, log=lambda _: None)
+    plain = trim.run_trim(read, LAW, log=lambda _: None, check=False)
+    assert (plain.slope_code, plain.intercept_code) == (checked.slope_code, checked.intercept_code)
+    assert len(plain.readings) == len(checked.readings) - 1
+    assert plain.pivot_error_db is None
