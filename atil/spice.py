@@ -98,7 +98,7 @@ def _file_digest(path, seen):
     return seen[path]
 
 
-def run_key(deck, folder):
+def run_key(deck, folder, outputs=()):
     """A digest of all that a run's result depends on.
 
     Comment lines are left out, so headers that differ only in their comment
@@ -133,6 +133,7 @@ def run_key(deck, folder):
     if not simulator:
         raise SpiceError("ngspice is not on the PATH")
     digest.update(_file_digest(simulator, seen).encode())
+    digest.update(" ".join(outputs).encode())
     return digest.hexdigest()
 
 
@@ -149,7 +150,7 @@ def run_cached(deck, folder, name, outputs, cache=None):
     os.makedirs(cache, exist_ok=True)
     with open(os.path.join(folder, name + ".sp"), "w") as handle:
         handle.write(deck)
-    key = run_key(deck, folder)
+    key = run_key(deck, folder, outputs)
     entry = os.path.join(cache, key)
     with open(entry + ".lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)

@@ -143,6 +143,6 @@ def test_damaged_entry_fails(tmp_path):
     cache = str(tmp_path / "cache")
     first = folder(tmp_path, "a")
     spice.run_cached(divider("1k"), first, "run", ["out.txt"], cache)
-    os.remove(os.path.join(cache, spice.run_key(divider("1k"), first), "out.txt"))
+    os.remove(os.path.join(cache, spice.run_key(divider("1k"), first, ["out.txt"]), "out.txt"))
     with pytest.raises(SpiceError):
         spice.run_cached(divider("1k"), folder(tmp_path, "b"), "run", ["out.txt"], cache)
