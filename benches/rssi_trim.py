@@ -41,6 +41,8 @@ wrdata rssi.txt v(rssi)
 
 
 def readings(folder, name, header, netlist, levels_mv, slope_code, intercept_code):
+    # Every judging condition of a corner repeats the same trim readings at 27 C and 1.2 V,
+    # and a corner's own condition repeats one of its sweeps, so the runs are kept by content.
     text = deck(header, netlist, levels_mv, slope_code, intercept_code)
     spice.run_cached(text, folder, name, ["rssi.txt"])
     table = measure.load_wrdata(os.path.join(folder, "rssi.txt"), ["time", "v(rssi)"])
