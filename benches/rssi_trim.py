@@ -41,7 +41,10 @@ wrdata rssi.txt v(rssi)
 
 
 def readings(folder, name, header, netlist, levels_mv, slope_code, intercept_code):
-    spice.run(deck(header, netlist, levels_mv, slope_code, intercept_code), folder, name)
+    # Every judging condition of a corner repeats the same trim readings at 27 C and 1.2 V,
+    # and a corner's own condition repeats one of its sweeps, so the runs are kept by content.
+    text = deck(header, netlist, levels_mv, slope_code, intercept_code)
+    spice.run_cached(text, folder, name, ["rssi.txt"])
     table = measure.load_wrdata(os.path.join(folder, "rssi.txt"), ["time", "v(rssi)"])
     os.replace(os.path.join(folder, "rssi.txt"), os.path.join(folder, name + ".txt"))
     return [measure.window_mean(table["time"], table["v(rssi)"], (k + 1) * STEP_S - 1e-6,
@@ -87,7 +90,8 @@ def main(argv=None):
         return readings(folder, f"trim{count[0]}", trim_header, netlist, levels,
                         slope_code, intercept_code)
 
-    result = trim.run_trim(read, log=lambda text: print(text, file=sys.stderr))
+    # The sweep below judges the trimmed part, so the trim's own check reading is left out.
+    result = trim.run_trim(read, log=lambda text: print(text, file=sys.stderr), check=False)
     first = result.readings[0]
     raw = trim.error_db(np.array(levels) * 1e-3, np.array(first[2:]))
     print(f"slope_code = {result.slope_code}")

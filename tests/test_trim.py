@@ -134,3 +134,13 @@ def test_intercept_code_bad_slope_fails():
         trim.choose_intercept_code(0.01, 0.0, LAW)
     with pytest.raises(TrimError):
         trim.choose_intercept_code(0.01, float("nan"), LAW)
+
+
+@pytest.mark.parametrize("slope_error", [-0.15, 0.0, 0.15])
+def test_trim_without_check_sets_the_same_codes(slope_error):
+    read, _ = synthetic(slope_error, 0.03)
+    checked = trim.run_trim(read, LAW, log=lambda _: None)
+    plain = trim.run_trim(read, LAW, log=lambda _: None, check=False)
+    assert (plain.slope_code, plain.intercept_code) == (checked.slope_code, checked.intercept_code)
+    assert len(plain.readings) == len(checked.readings) - 1
+    assert plain.pivot_error_db is None
