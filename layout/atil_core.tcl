@@ -12,8 +12,8 @@ array set size {
     stage_tail       {w 4    l 2     ng 1 m 4 fingers 4}
     stage_switch_n   {w 2    l 0.13  ng 1 m 1 fingers 1}
     stage_switch_p   {w 2    l 0.13  ng 1 m 1 fingers 1}
-    stage_load       {w 1    l 24.94 segments 2}
-    stage_load_rsil  {w 0.5  l 24    segments 1}
+    stage_load       {w 1    l 22.07 segments 2}
+    stage_load_rsil  {w 0.5  l 83    segments 7}
     stage_settle     {w 0.5  l 237   segments 6}
     stage_bias       {w 0.5  l 1000  segments 25}
     stage_couple     {w 44.7 l 44.7}
@@ -397,36 +397,86 @@ proc joint {cell_a place_a pin_a cell_b place_b pin_b} {
     foreach layer {metal1 metal2} {paint_box $layer $x1 $y1 $x2 $y2}
 }
 
-# draw a stage's loads, each two rppd segments from VDD to its inner node and rsil on to
-# its output, in the order P N rsil_N rsil_P P N
-# The rsil pieces stand side by side between rppd segments, each joined at the bottom to the
-# rppd segment beside it with no track or via, because contact and wire resistance in series
-# with the 340 Ohm rsil would show in its share of the tempco. The N and P sides are mirror
-# images, so their joints, tracks and neighbours match.
+# join two placed pins of the same height around the heads between them, on Metal1 and
+# Metal2 beyond the heads (side up or down)
+proc bridge {cell_a place_a pin_a cell_b place_b pin_b side} {
+    global info
+    lassign $place_a ax ay
+    lassign $place_b bx by
+    lassign [dict get [lindex $info($cell_a) 1] $pin_a] pax pay
+    lassign [dict get [lindex $info($cell_b) 1] $pin_b] pbx pby
+    set x1 [expr {min($ax + $pax, $bx + $pbx)}]
+    set x2 [expr {max($ax + $pax, $bx + $pbx)}]
+    set y [expr {$ay + $pay}]
+    set sign [expr {$side eq "up" ? 1 : -1}]
+    set near [expr {$y + $sign * 0.36}]
+    set far [expr {$y + $sign * 0.62}]
+    foreach layer {metal1 metal2} {
+        foreach x [list $x1 $x2] {
+            paint_box $layer [expr {$x - 0.13}] [expr {min($y, $far)}] [expr {$x + 0.13}] [expr {max($y, $far)}]
+        }
+        paint_box $layer [expr {$x1 - 0.13}] [expr {min($near, $far)}] [expr {$x2 + 0.13}] [expr {max($near, $far)}]
+    }
+}
+
+# draw a stage's loads, each two rppd segments from VDD to its inner node and a chain of
+# rsil segments on to its output
+# The rsil segments of the two sides alternate in pairs (N P P N N P P N ...), and each
+# chain runs from the bottom at the left to the top at the right. A joint of two N segments
+# is a strap beyond the heads around two P segments on top and a short strap between
+# neighbours at the bottom, and a P joint is the other way round, so every side has the
+# same straps. No joint goes through a track or via, because contact and wire resistance
+# in series with the 1.17 kOhm rsil shows in its share of the tempco. The inner rppd
+# segments stand left of the rsil and the VDD segments right of it, in the order P N.
 proc loads {column s out_n out_p} {
     if {[segments stage_load] != 2} {error "stage loads are drawn as two rppd segments a side"}
-    if {[segments stage_load_rsil] != 1} {error "stage rsil loads are drawn as one piece"}
+    set count [segments stage_load_rsil]
+    if {$count % 2 == 0} {error "stage rsil loads need an odd number of segments to end on top"}
     set rppd_n [segment rppd stage_load]
     set rppd_p [segment rppd stage_load]
     set rsil [segment rsil stage_load_rsil]
     set jn ${s}loadn_1
     set jp ${s}loadp_1
 
-    put $column 4 $rppd_p [list R1 $jp R2 VDD]
+    set inner_p [put $column 4 $rppd_p [list R1 $jp]]
     set inner_n [put $column 4 $rppd_n [list R1 $jn]]
 
-    # Keep the rsil pair's EXTBlock 0.4 um or more from the rppd pSD. A narrower gap is closed
-    # by layout/finish.py, and the rsil contacts under the rppd's EXTBlock then fail Rppd.c.
+    # Keep the rsil EXTBlock 0.4 um or more from the rppd pSD. A narrower gap is closed by
+    # layout/finish.py, and the rsil contacts under the rppd's EXTBlock then fail Rppd.c.
     skip $column 4 0.5
-    set rsil_n [put $column 4 $rsil [list R1 $out_n]]
-    set rsil_p [put $column 4 $rsil [list R1 $out_p]]
+    for {set i 0} {$i < $count} {incr i} {
+        set last [expr {$i == $count - 1}]
+        set order [expr {$i % 2 ? {p n} : {n p}}]
+        foreach side $order {
+            set out [expr {$side eq "n" ? $out_n : $out_p}]
+            dict set place $side $i [put $column 4 $rsil [expr {$last ? [list R1 $out] : {}}]]
+        }
+    }
     skip $column 4 0.5
-    set inner_p [put $column 4 $rppd_p [list R1 $jp]]
+    put $column 4 $rppd_p [list R1 $jp R2 VDD]
     put $column 4 $rppd_n [list R1 $jn R2 VDD]
 
-    # join each rsil to its rppd at their bottom heads
-    joint $rppd_n $inner_n R2 $rsil $rsil_n R2
-    joint $rsil $rsil_p R2 $rppd_p $inner_p R2
+    # join each inner rppd segment to its first rsil segment at the bottom
+    joint $rppd_n $inner_n R2 $rsil [dict get $place n 0] R2
+    bridge $rppd_p $inner_p R2 $rsil [dict get $place p 0] R2 down
+
+    # join the rsil segments, on top after an even segment and at the bottom after an odd one
+    for {set i 1} {$i < $count} {incr i} {
+        set previous [expr {$i - 1}]
+        set pin [expr {$previous % 2 ? "R2" : "R1"}]
+        set side [expr {$previous % 2 ? "down" : "up"}]
+        set n_a [dict get $place n $previous]
+        set n_b [dict get $place n $i]
+        set p_a [dict get $place p $previous]
+        set p_b [dict get $place p $i]
+        if {$previous % 2} {
+            joint $rsil $n_a $pin $rsil $n_b $pin
+            bridge $rsil $p_a $pin $rsil $p_b $pin $side
+        } else {
+            bridge $rsil $n_a $pin $rsil $n_b $pin $side
+            joint $rsil $p_a $pin $rsil $p_b $pin
+        }
+    }
 }
 
 proc repeat {letter count} {
