@@ -399,6 +399,8 @@ proc joint {cell_a place_a pin_a cell_b place_b pin_b} {
 
 # join two placed pins of the same height around the heads between them, on Metal1 and
 # Metal2 beyond the heads (side up or down)
+# The run starts 0.36 um from the pins, clear of the heads' Metal2 pads, and below the
+# row it ends 0.28 um short of the Via2 pads of the channel's top track.
 proc bridge {cell_a place_a pin_a cell_b place_b pin_b side} {
     global info
     lassign $place_a ax ay
@@ -422,12 +424,13 @@ proc bridge {cell_a place_a pin_a cell_b place_b pin_b side} {
 # draw a stage's loads, each two rppd segments from VDD to its inner node and a chain of
 # rsil segments on to its output
 # The rsil segments of the two sides alternate in pairs (N P P N N P P N ...), and each
-# chain runs from the bottom at the left to the top at the right. A joint of two N segments
-# is a strap beyond the heads around two P segments on top and a short strap between
-# neighbours at the bottom, and a P joint is the other way round, so every side has the
-# same straps. No joint goes through a track or via, because contact and wire resistance
-# in series with the 1.17 kOhm rsil shows in its share of the tempco. The inner rppd
-# segments stand left of the rsil and the VDD segments right of it, in the order P N.
+# chain runs from the bottom at the left to the top at the right. An N joint is a strap
+# around two P heads on top and a short strap between neighbours at the bottom, a P joint
+# the other way round, so both sides have the same straps. Only the joint from the inner
+# rppd segment differs, short on the N side and about 4 um longer on the P side. No joint
+# goes through a track or via, because contact and wire resistance in series with the
+# 1.17 kOhm rsil shows in its share of the tempco. A mirrored arrangement would need
+# crossing joints.
 proc loads {column s out_n out_p} {
     if {[segments stage_load] != 2} {error "stage loads are drawn as two rppd segments a side"}
     set count [segments stage_load_rsil]
