@@ -1,6 +1,6 @@
 * ATIL RSSI amplifier, filter and intercept trim
 .subckt atil_rssi ISUM VCAS RSSI EN INT0 INT1 INT2 INT3 INT4 INT5 SLP0 SLP1 SLP2 SLP3 SLP4 VCM NB NR NC VDD VSS
-+ rdelta=106u rdrain=160u noff=40 nptat=8
++ rdelta=106u rdrain=160u noff=44 nptat=6
 
 * buffer the enable
 xenbn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.2u
