@@ -120,6 +120,142 @@ Stage changes that did not help the drift
    moved the drift between -0.19/-0.98 dB and +0.39/-1.30 dB (-40 C/85 C),
    against +0.06/-1.13 dB at 40 um. None of these is in the circuit.
 
+Bias-cell attempts against the supply
+   Before the stage cascodes, the extracted core read 49.54 dB at tt, 47.90 dB
+   at tt and 1.08 V, 46.99 dB at slow and 85 C, and 46.55 dB at fast and
+   1.08 V on the gain bench, where the fast corner read 50.22 dB at 1.32 V
+   (commit 1c10246). In a probe run of
+   atil_bias driving one atil_stage at 2 MHz (tt, schematic), a stage loses
+   0.27 to 0.31 dB for each 0.12 V of supply at 27 C and 0.33 to 0.37 dB at
+   85 C. From 1.08 V to 1.2 V at 27 C that is 1.8% of gain from the pair's
+   output conductance, 1% from its gm/ID and 0.8% from the tail current. The pairs' drains hang from VDD through
+   the loads while their sources sit a gate drop below VCM, so the pair's
+   drain-source voltage takes every change of the supply. Its output
+   conductance stays near ID/1 V for lengths from 0.3 um to 0.5 um (22.3 uS
+   and 20.5 uS at 1.08 V). VCM read 0.6497, 0.6525 and 0.6548 V at 1.08,
+   1.2 and 1.32 V in the same probe and on the bias bench at tt, of which the
+   reference string's current gives about 2 mV per 0.12 V and the NB gate
+   drop under 1 mV.
+
+   Seven attempts were measured, and none of them is in the circuit:
+
+   - NB line compensated by a resistor. A current of VDD less a gate drop
+     through 349 kOhm of rppd was taken from the NB diode, narrowed to
+     3.14 um so that the tails kept their current. One stage read 9.94, 10.02
+     and 10.02 dB at 1.08, 1.2 and 1.32 V, against 9.94, 10.25 and 10.52 dB,
+     but 9.50 dB at -40 C and 1.2 V against 10.26 dB, because the subtracted
+     current does not scale with absolute temperature as the core's does
+     (probe, tt).
+   - NB line compensated by a replica of the pairs' drain-induced barrier
+     lowering. A 0.3 um NMOS copy of a core mirror output, with its drain a
+     PMOS gate drop below VDD, took 2.7 uA from the NB diode (2.92 um). The
+     gain bench read 50.42 dB at tt, 49.97 dB at 1.08 V and 50.55 dB at
+     1.32 V, inside the 0.5 dB aim, but 48.75 dB at 85 C, 51.33 dB at -40 C,
+     53.51 dB at slow and 47.13 dB at fast and 1.08 V (schematic). Barrier
+     lowering in weak inversion spreads too far with process to set a current.
+   - Cascoded core mirror. PMOS cascodes were placed under xmir1 and xmir3,
+     with their gate a diode drop and 80 kOhm below VDD on a unit copy of
+     IREF. As single 24 um fingers the cascodes needed 0.6 V of gate drive, the
+     mirror drains sat 0.145 V below VDD, and the core fell to 7.7 uA with a
+     supply coefficient of 3% per 0.12 V. In four 6 um fingers the drains sat
+     0.19 V below VDD and the operating point gave 9.3 uA, but a start-up
+     transient settled near 4 uA at every supply and temperature, a second
+     operating point. With the cascode gate fed from the core instead, the
+     operating point settled near 1 uA (probes, tt). Even an ideal cascode
+     on xmir1, which holds its source-drain voltage at the diode's 0.6 V,
+     leaves the core current 0.25% per 0.12 V and VCM 3.8 mV over 1.08 to
+     1.32 V (5.1 mV without it), so a mirror cascode can move the chain gain
+     by about 0.15 dB over that range at most.
+   - Longer mirror. The core's PMOS mirror as 48u/12u in eight fingers cut the
+     NB current's supply coefficient only from 0.76% to 0.58% per 0.12 V, and
+     VCM reached 0.55 V 0.5 us later at 85 C and 1.08 V. Four fingers of the
+     present 24u/6u changed nothing (probe, tt).
+   - Pair sizes. With an ideal 10 uA on NB, one stage moves 0.27 dB per
+     0.12 V as 40u/0.3u, 0.25 dB as 53u/0.4u, 0.24 dB as 67u/0.5u, 0.28 dB as
+     40u/0.3u in four fingers, and 0.20 dB as 80u/1u, which gives up 0.65 dB
+     of stage gain. With the bias cell's current, a cascode on the pair with its
+     gate on VDD gives 0.23 dB, and one with its gate on a fixed 0.95 V gives
+     0.10 dB (probe, tt, 27 C).
+   - VCM reference string all of rhigh. The gain bench read 50.43 dB at tt,
+     48.81 dB at tt and 1.08 V, 47.66 dB at slow and 85 C and 47.79 dB at fast
+     and 1.08 V (schematic), against 50.48, 48.94, 48.00 and 47.63 dB.
+   - VCM 40 mV lower at every corner (reference string's rppd 15.8 um). The
+     pairs' drains gain the 40 mV. On the extracted core the gain bench read
+     47.39 dB at slow and 85 C and 47.01 dB at fast and 1.08 V, against 46.99
+     and 46.55 dB, but 48.47 dB at slow and -40 C against 48.68 dB, where the
+     tail copies lose headroom. Both rows stay below 48 dB, and the RSSI
+     reference would move 40 mV with VCM.
+
+   The stage itself sets most of the sensitivity. Only a cascode whose gate
+   holds the pair's drain-source voltage brings a stage near the 0.1 dB per
+   0.12 V that the 0.5 dB aim needs, which led to the next entry.
+
+Pairs' drain voltage took the supply
+   The pairs' drains hung from VDD through the loads while their sources sat a
+   gate drop below VCM, so their drain-source voltage took every change of the
+   supply, and their output conductance (near ID/1 V at 0.3 um to 0.5 um) cost
+   a stage 0.27 to 0.31 dB per 0.12 V (see "Bias-cell attempts against the
+   supply"). Each pair now has a
+   cascode (40u/0.2u) with its gate on a new line, VCP, which a quarter copy
+   of the core current sets about 0.2 V above VCM through 29 um of rhigh, so
+   the pairs keep about 0.2 V of drain at any supply and temperature. At tt
+   the gain bench then read 50.13, 50.66 and 51.04 dB at 1.08, 1.2 and 1.32 V,
+   against 48.93 and 50.45 dB at 1.08 and 1.2 V before (signoff sim, commit
+   9a4f059 against f85e869, schematic). VCP first hung on top of the VCM
+   reference string, where its copy device left saturation at 1.08 V and
+   moved NB, so it has its own copy into VCM.
+
+Tail copies off their reference when cold
+   With the pairs cascoded the chain gain fell 1.83 dB at -40 C and rose
+   0.74 dB at 85 C at tt. The stage tails are NB copies whose drains sit at
+   VCM less a pair gate drop: 0.298, 0.379 and 0.454 V at -40, 27 and 85 C,
+   against 0.383 to 0.396 V on the diode-connected NB unit. The tails then ran
+   3.4% below four times the reference when cold and 1.5% above when hot
+   (operating points of the gain bench at tt, schematic). Tails and reference
+   6 um long moved this by only a quarter, and a unit four times wider made it
+   worse, because NB and with it VCM and the tail drains fell. NB is now
+   regulated: a core copy feeds a pair replica (20u/0.3u, gate on VCM) whose
+   source holds the reference unit's drain at the tails' drain voltage, and a
+   source follower lets NB sit below the replica's drain, which a diode
+   connection cannot do when hot. The ratio is then 4.013, 4.018 and 4.022 at
+   -40, 27 and 85 C. The loop's dominant pole is 2 pF on the replica's drain.
+   The VCM reference string keeps a diode-connected unit of its own.
+
+Core gm/ID apart from the pairs'
+   The core's units were 40u/1u, the pairs 40u/0.3u. With the tails fixed,
+   the gain still fell 0.87 dB at -40 C at tt. Core units of 20u/0.3u, at the
+   pairs' length and current density, brought the drift to +0.16/-0.51 dB at
+   tt, +0.45/-0.86 dB at slow and +0.19/-0.42 dB at fast (-40 C/85 C, gain
+   bench, schematic). Units of 30u/0.5u and pairs of 53.3u/0.4u with matching
+   core units were worse.
+
+Master current followed the supply
+   With the weak-inversion core at 0.3 um the master current rose 1.9% from
+   1.08 V to 1.32 V at tt and 3.3% at slow, which gave the chain 1.1 dB and
+   1.5 dB over the supply range. The PMOS mirror was not the cause (its copy
+   into the NB loop tracked the core within 0.1%). The 4x side's cascode had
+   its drain a PMOS gate drop below VDD, 0.09 V above its source at tt and
+   0.03 V at slow and 1.08 V, so the 4x drains moved with VDD and the short
+   units turned that into current. The two NMOS cascodes now run at equal
+   density (40u/2u), which puts the 4x drains at the 1x drain, and the 4x
+   cascode's gate is boosted by a 1x unit on its own core copy. The master
+   current then moves 0.76% at tt and 1.2% at slow over the supply range (dc
+   probe of atil_bias). A PMOS mirror of 48u/12u took that to 0.51%, but its
+   gate capacitance slowed start-up to 3.3 us at tt, against the 2 us row, so
+   the mirror keeps 24u/6u. A booster a tenth as wide held the 4x drains 75 mV
+   higher, which flattened the gain over temperature, but at slow and 1.08 V
+   the cascode was left with 6 mV of drain and start-up took 2.32 us.
+
+Cascode loss grows with temperature
+   The cascode passes the pair's current less completely as the pair's output
+   conductance, which stays near 1.9 ID/V while gm/ID falls as 1/T, grows
+   against the cascode's transconductance. At slow the stage gain's share that
+   reaches the load fell from 0.950 at -40 C to 0.915 at 85 C. About 17% of
+   each load is now rsil (0.5u/83u, +3100 ppm/K) in series with the rppd,
+   which tilts the stage gain back by about 500 ppm/K. rsil spreads 14% over
+   the resistor corners against rppd's 10%, which moves the chain 0.3 dB at
+   the wcs and bcs corners. The remaining drift is a curvature, below.
+
 RSSI amplifier and trims
 ------------------------
 
@@ -344,79 +480,6 @@ Chain gain drifts with temperature
    tail mirror (see "Stage changes that did not help the drift"), and the
    curvature of the pairs' gm/ID times temperature leaves about 0.4 dB over
    the chain even when the slope is cancelled.
-
-Chain gain follows the supply
-   On the extracted core the gain bench reads 49.54 dB at tt, 47.90 dB at tt
-   and 1.08 V, 46.99 dB at slow and 85 C, and 46.55 dB at fast and 1.08 V,
-   where the fast corner reads 50.22 dB at 1.32 V. In a probe run of
-   atil_bias driving one atil_stage at 2 MHz (tt, schematic), a stage loses
-   0.27 to 0.31 dB for each 0.12 V of supply at 27 C and 0.33 to 0.37 dB at
-   85 C. From 1.08 V to 1.2 V at 27 C that is 1.8% of gain from the pair's
-   output conductance, 1% from its gm/ID and 0.8% from the tail current. The pairs' drains hang from VDD through
-   the loads while their sources sit a gate drop below VCM, so the pair's
-   drain-source voltage takes every change of the supply. Its output
-   conductance stays near ID/1 V for lengths from 0.3 um to 0.5 um (22.3 uS
-   and 20.5 uS at 1.08 V). VCM reads 0.6497, 0.6525 and 0.6548 V at 1.08,
-   1.2 and 1.32 V in the same probe and on the bias bench at tt, of which the
-   reference string's current gives about 2 mV per 0.12 V and the NB gate
-   drop under 1 mV.
-
-   Seven attempts were measured, and none of them is in the circuit:
-
-   - NB line compensated by a resistor. A current of VDD less a gate drop
-     through 349 kOhm of rppd was taken from the NB diode, narrowed to
-     3.14 um so that the tails kept their current. One stage read 9.94, 10.02
-     and 10.02 dB at 1.08, 1.2 and 1.32 V, against 9.94, 10.25 and 10.52 dB,
-     but 9.50 dB at -40 C and 1.2 V against 10.26 dB, because the subtracted
-     current does not scale with absolute temperature as the core's does
-     (probe, tt).
-   - NB line compensated by a replica of the pairs' drain-induced barrier
-     lowering. A 0.3 um NMOS copy of a core mirror output, with its drain a
-     PMOS gate drop below VDD, took 2.7 uA from the NB diode (2.92 um). The
-     gain bench read 50.42 dB at tt, 49.97 dB at 1.08 V and 50.55 dB at
-     1.32 V, inside the 0.5 dB aim, but 48.75 dB at 85 C, 51.33 dB at -40 C,
-     53.51 dB at slow and 47.13 dB at fast and 1.08 V (schematic). Barrier
-     lowering in weak inversion spreads too far with process to set a current.
-   - Cascoded core mirror. PMOS cascodes were placed under xmir1 and xmir3,
-     with their gate a diode drop and 80 kOhm below VDD on a unit copy of
-     IREF. As single 24 um fingers the cascodes needed 0.6 V of gate drive, the
-     mirror drains sat 0.145 V below VDD, and the core fell to 7.7 uA with a
-     supply coefficient of 3% per 0.12 V. In four 6 um fingers the drains sat
-     0.19 V below VDD and the operating point gave 9.3 uA, but a start-up
-     transient settled near 4 uA at every supply and temperature, a second
-     operating point. With the cascode gate fed from the core instead, the
-     operating point settled near 1 uA (probes, tt). Even an ideal cascode
-     on xmir1, which holds its source-drain voltage at the diode's 0.6 V,
-     leaves the core current 0.25% per 0.12 V and VCM 3.8 mV over 1.08 to
-     1.32 V (5.1 mV without it), so a mirror cascode can move the chain gain
-     by about 0.15 dB over that range at most.
-   - Longer mirror. The core's PMOS mirror as 48u/12u in eight fingers cut the
-     NB current's supply coefficient only from 0.76% to 0.58% per 0.12 V, and
-     VCM reached 0.55 V 0.5 us later at 85 C and 1.08 V. Four fingers of the
-     present 24u/6u changed nothing (probe, tt).
-   - Pair sizes. With an ideal 10 uA on NB, one stage moves 0.27 dB per
-     0.12 V as 40u/0.3u, 0.25 dB as 53u/0.4u, 0.24 dB as 67u/0.5u, 0.28 dB as
-     40u/0.3u in four fingers, and 0.20 dB as 80u/1u, which gives up 0.65 dB
-     of stage gain. With the bias cell's current, a cascode on the pair with its
-     gate on VDD gives 0.23 dB, and one with its gate on a fixed 0.95 V gives
-     0.10 dB (probe, tt, 27 C).
-   - VCM reference string all of rhigh. The gain bench read 50.43 dB at tt,
-     48.81 dB at tt and 1.08 V, 47.66 dB at slow and 85 C and 47.79 dB at fast
-     and 1.08 V (schematic), against 50.48, 48.94, 48.00 and 47.63 dB.
-   - VCM 40 mV lower at every corner (reference string's rppd 15.8 um). The
-     pairs' drains gain the 40 mV. On the extracted core the gain bench read
-     47.39 dB at slow and 85 C and 47.01 dB at fast and 1.08 V, against 46.99
-     and 46.55 dB, but 48.47 dB at slow and -40 C against 48.68 dB, where the
-     tail copies lose headroom. Both rows stay below 48 dB, and the RSSI
-     reference would move 40 mV with VCM.
-
-   The stage itself sets most of the sensitivity. Only a cascode whose gate
-   holds the pair's drain-source voltage brings a stage near the 0.1 dB per
-   0.12 V that the 0.5 dB aim needs. That gate must sit near 0.95 V, 0.13 V
-   below the supply at 1.08 V, where no mirror branch of the bias cell has the
-   headroom, and it needs new devices in atil_stage and in the core layout
-   and a new line through atil_core. The other way is a load whose top does
-   not follow VDD, which needs a regulated line for the five stages.
 
 Chain gain outside the limits at crossings
    ``make crossings`` reads 47.996 dB at ss with wcs passives, 85 C and

@@ -159,8 +159,9 @@ in ``signoff/pending`` with its figure.
      - Slow: chain gain 48.09 dB against 48 dB before layout, and about
        0.5 dB lower at ss, 85 C, 1.08 V.
      - medium
-     - Constant-gm core moved into weak inversion with long mirror devices,
-       which cut the gain's supply spread.
+     - Constant-gm core moved into weak inversion, stage pairs cascoded on a
+       fixed line (VCP) 0.2 V above VCM, and the core's 4x cascode boosted, so
+       neither the pairs' drains nor the master current follow the supply.
      - ``gain`` at every corner on the extracted core; rows ``gain_slow_hot``
        and ``gain_fast_low_supply`` for the two crossings that a locked corner
        reaches; the core row ``core_gain`` in ``signoff/atil_core.toml``;
@@ -169,8 +170,10 @@ in ``signoff/pending`` with its figure.
      - tt, 1 mV: the chain gain falls 0.82 dB at 85 C and 0.34 dB at -40 C,
        which tilts the RSSI line.
      - medium
-     - Not fixed yet. The pairs' output conductance grows as their drain
-       voltage shrinks hot and at low supply.
+     - Pairs cascoded on VCP; NB regulated so that its reference unit runs at
+       the tails' drain voltage; core units at the pairs' length and current
+       density; 17% of each load in rsil against the cascode's loss when hot.
+       A curvature of about 0.5 dB over -40 C to 85 C remains.
      - Row ``gain_drift`` (0.2 dB) on the ``rssi_drift`` bench at every
        corner.
    * - R15

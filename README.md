@@ -81,7 +81,7 @@ The fast-settle switches release the couplings at the end of the wake-up pulse w
 | RSSI | output | 0.25 V at 1 mV input, 12 mV/dB after trim, drives 2 pF |
 | EN | input | high enables the macro, low powers it down (CMOS level) |
 | IREF | input | 10 uA from the radio's reference, sunk to VSS through a diode-connected NMOS |
-| INT0 to INT5 | input | intercept trim, 64 current-steering steps of about 2 mV at the RSSI |
+| INT0 to INT5 | input | intercept trim, 64 current-steering steps of about 3.75 mV at the RSSI |
 | SLP0 to SLP4 | input | slope trim, 32 switched-resistor steps of about 1.35% |
 
 ## Layout of the project
@@ -89,7 +89,7 @@ The fast-settle switches release the couplings at the end of the wake-up pulse w
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: atil_stage, atil_loss, atil_rect and atil_core (the signal chain), atil_bias, atil_tia, atil_rfb and atil_rssi (the RSSI path), atil_top |
-| layout/ | atil_core.tcl, which draws the core in Magic from the kit's device generators, its wiring script route.tcl, and finish.py, which adds the resistor layers that Magic leaves out and writes the layout plot |
+| layout/ | atil_core.tcl, which draws the core in Magic from the kit's device generators and wires it block by block on named tracks, trunks and lanes, and finish.py, which adds the resistor layers that Magic leaves out and writes the layout plot |
 | benches/ | ngspice testbenches, one for each locked bench name, block benches, the drift and core benches, the crossings configuration, and the fixtures in benches/lib/ (source, demodulator load, top-level harness) |
 | atil/ | measurement code (fundamental by DFT over whole periods, duty cycle, settling), the production trim procedure, the crossings runner and the demonstration |
 | signoff/ | the sign-off configurations atil.toml (the macro) and atil_core.toml (the drawn core), the locked limits atil.limits.toml and the list of open items, pending |
