@@ -61,7 +61,9 @@ xnb nbs nbs VSS VSS sg13_lv_nmos w=4u l=2u
 xmir5 ny pg VDD VDD sg13_lv_pmos w=24u l=6u
 xnbq ny VCM nx VSS sg13_lv_nmos w=20u l=0.3u
 xnbr nx NB VSS VSS sg13_lv_nmos w=4u l=2u
-xnbf VDD ny NB VSS sg13_lv_nmos w=40u l=0.3u
+xnbf nbd ny NB VSS sg13_lv_nmos w=40u l=0.3u
+* The follower leaked 1.5 uA from VDD in power-down at ff and 85 C.
+xnbfs nbd en_b VDD VDD sg13_lv_pmos w=4u l=0.13u
 * 20 uA of NR units keep the follower fast against the tail gates on NB
 xnbs NB NR VSS VSS sg13_lv_nmos w=1u l=2u m=8
 * 2 pF sets the dominant pole of the NB loop
