@@ -27,8 +27,8 @@ xc2 OUTP VCP dp VSS sg13_lv_nmos w=40u l=0.2u
 * About 17% of each load is rsil. Its positive tempco makes up the fall of the
 * pairs' gm/ID against the core's and the cascode's output conductance, both
 * of which grow with temperature.
-xrl1 VDD ln VSS rppd w=1u l=22.19u b=0
-xrl2 VDD lp VSS rppd w=1u l=22.19u b=0
+xrl1 VDD ln VSS rppd w=1u l=22.13u b=0
+xrl2 VDD lp VSS rppd w=1u l=22.13u b=0
 xrs1 ln OUTN VSS rsil w=0.5u l=83u b=0
 xrs2 lp OUTP VSS rsil w=0.5u l=83u b=0
 

@@ -12,7 +12,7 @@ array set size {
     stage_tail       {w 4    l 2     ng 1 m 4 fingers 4}
     stage_switch_n   {w 2    l 0.13  ng 1 m 1 fingers 1}
     stage_switch_p   {w 2    l 0.13  ng 1 m 1 fingers 1}
-    stage_load       {w 1    l 22.19 segments 2}
+    stage_load       {w 1    l 22.13 segments 2}
     stage_load_rsil  {w 0.5  l 83    segments 7}
     stage_settle     {w 0.5  l 237   segments 6}
     stage_bias       {w 0.5  l 1000  segments 25}
