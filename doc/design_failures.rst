@@ -256,6 +256,19 @@ Cascode loss grows with temperature
    the resistor corners against rppd's 10%, which moves the chain 0.3 dB at
    the wcs and bcs corners. The remaining drift is a curvature, below.
 
+Chain gain outside the limits at crossings
+   Before the stage cascodes, ``make crossings`` read the chain gain from
+   46.44 dB (ss with bcs passives, 85 C, 1.08 V) to 52.73 dB (ff with wcs
+   passives, -40 C, 1.32 V), a spread of 6.3 dB against the 4 dB between the
+   limits, mostly from the supply. With the cascoded stage, the regulated NB
+   line and the boosted core cascode the spread is 3.63 dB, from 48.35 dB at
+   ss, bcs, 85 C, 1.08 V to 51.98 dB at ff, wcs, -40 C, 1.32 V (make
+   crossings on commit 119fa0d, schematic). A first run at 0.1 dB more gain
+   read 52.08 and 52.03 dB at the two ff-wcs crossings at 1.32 V, so the loads
+   were shortened to centre the gain between them and the ss-bcs crossings.
+   The margins at both ends are under 0.4 dB, and the extracted core reads
+   about 0.5 dB below the schematic.
+
 RSSI amplifier and trims
 ------------------------
 
@@ -469,32 +482,16 @@ Figures come from `signoff sim` runs of the named bench or from probe runs,
 each named with its corner.
 
 Chain gain drifts with temperature
-   From 27 C to -40 C and 85 C the chain gain moves +0.04/-1.12 dB at tt,
-   +0.34/-1.56 dB at slow and -0.11/-0.55 dB at fast (gain bench with
-   ``--at temp``, schematic), against 0.2 dB. At 85 C the pairs' sources rise
-   with VCM while their gate drops fall, so their drain voltage shrinks and
-   their output conductance takes about 0.2 dB a stage. The weak-inversion core
-   no longer hides that with a current that rises faster than absolute
-   temperature, so the hot end lost 0.3 dB against the first cut (-0.82 dB at
-   tt). A cascode on the pairs removes the output conductance but exposes the
-   tail mirror (see "Stage changes that did not help the drift"), and the
-   curvature of the pairs' gm/ID times temperature leaves about 0.4 dB over
-   the chain even when the slope is cancelled.
-
-Chain gain outside the limits at crossings
-   ``make crossings`` reads 47.996 dB at ss with wcs passives, 85 C and
-   1.08 V, 46.443 dB at ss with bcs passives, 85 C and 1.08 V, 47.626 dB at ff
-   with bcs passives, 85 C and 1.08 V, 52.73 dB at ff with wcs passives, -40 C
-   and 1.32 V, and 52.519 dB at ff with wcs passives, 85 C and 1.32 V
-   (doc/crossings.rst, schematic). The gain moves 3.9 dB from 1.08 V to
-   1.32 V at ss, bcs, 85 C, and 1.55 dB from wcs to bcs passives at ss, 85 C,
-   1.08 V (the couplings' capacitors and the bias current), so the 6.3 dB
-   spread over the crossings exceeds the 4 dB between the limits. The locked
-   corners read 49.89 to 51.00 dB, because they pair the low supply with cold
-   and the high supply with hot, which partly cancel. The two crossings that a
-   locked corner reaches with its own temperature or supply are held by the
-   rows gain_slow_hot and gain_fast_low_supply, and the others are listed as
-   gain_crossings in signoff/pending.
+   From 27 C to -40 C and 85 C the chain gain moves -0.45/-0.20 dB at tt,
+   -0.48/-0.20 dB at slow and -0.33/-0.56 dB at fast (rssi_drift, whole run of
+   commit 8d55b62, schematic), against 0.2 dB. Before the stage cascodes it
+   moved +0.04/-1.12, +0.34/-1.56 and -0.11/-0.55 dB. The fixes and attempts
+   are in "Pairs' drain voltage took the supply" and the entries after it. What
+   is left is a curvature, low at both ends, which no linear tempco in the
+   loads can take out. The rsil share sets the tilt: 5% left +0.16/-0.51 dB at
+   tt and +0.45/-0.86 dB at slow, 17% (now) leaves the figures above. The
+   core's 4x drains held 75 mV above the 1x drain gave -0.42/0.00 dB at tt and
+   -0.36/-0.15 dB at slow, but no start-up at slow within 2 us.
 
 Summing node above the sources at ss, 85 C and 1.08 V
    The rectifier's small side needs its summing node at least its common
@@ -560,19 +557,19 @@ Summing node above the sources at ss, 85 C and 1.08 V
    rise above 75% of its present value at code 16, so it was not built. A
    lower rectifier common mode (VCM in the bias cell) would close the case.
 
-Supply reaches the RSSI through VCM
-   VREF follows VCM, which moves 5.0 mV between 1.08 V and 1.32 V at tt (VREF
-   5.2 mV, operating points of the macro at zero input and mid codes,
-   schematic), and so does the RSSI at every level. The rest of the supply's path, through the chain gain, shrank when
-   the stage pairs were cascoded on VCP (see "Trimmed RSSI low at 85 C and
-   1.08 V"). VCM's supply coefficient lies in the bias cell.
-
 Temperature drift left by the chain gain
-   At fixed mid codes the RSSI moves up to 0.65 dB from 27 C to -40 C and
-   85 C at tt, 1.44 dB at slow and 0.56 dB at fast (rssi_drift, schematic).
-   The chain gain falls 0.33 dB at -40 C and 0.81 dB at 85 C at tt (1.07 dB at
-   85 C at slow), both ends lower the low readings, and the linear temperature
-   term from the NB line cannot also take out the curvature that this leaves.
+   At fixed mid codes the RSSI moves up to 0.69 dB from 27 C to -40 C and
+   85 C at tt, 1.62 dB at slow and 0.57 dB at fast (rssi_drift, whole run of
+   commit 8d55b62, schematic). The chain gain's curvature (see "Chain gain
+   drifts with temperature") lowers the readings at both ends, and the linear
+   temperature term from the NB line can only tilt them. Its size was set on
+   the rssi_drift bench at tt, with the figure the largest change at 1 to
+   100 mV: 10 units 1.74 dB, 8 units 1.06 dB, 7 units 0.72 dB, 6 units
+   0.57 dB, and eleven single-finger half units 0.92 dB (their current falls
+   short of half the two-finger unit's). Six units are in the circuit, with
+   44 offset fingers holding the intercept code near 32 at tt. The trimmed
+   rows hold, because the trim takes out the part at 27 C and the rest stays
+   below 1.2 dB.
 
 Rectifier quiescent current follows the supply
    The six rectifiers' zero-input current moves 0.155 uA between 1.08 V and

@@ -203,9 +203,10 @@ in ``signoff/pending`` with its figure.
      - Crossings of process, passives, temperature and supply that the locked
        corners leave out.
      - medium
-     - Each block's short bench runs once at eleven crossings. Only the chain
-       gain fails, at five of them (46.4 to 52.7 dB). Two of those crossings
-       lie on a locked corner's process and passives and became rows; three
-       pair ss devices with bcs passives or ff devices with wcs passives and
-       stand in ``signoff/pending``.
+     - Each block's short bench runs once at eleven crossings. The chain gain
+       failed at five of them (46.4 to 52.7 dB) before the stage cascodes; two
+       of those lie on a locked corner's process and passives and became the
+       rows ``gain_slow_hot`` and ``gain_fast_low_supply``. With the cascoded
+       stage every bench holds at every crossing, the gain from 48.35 to
+       51.98 dB (``make crossings`` on commit 119fa0d, schematic).
      - ``make crossings``, outside CI, which writes doc/crossings.rst.
