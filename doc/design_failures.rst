@@ -581,7 +581,12 @@ Rectifier quiescent current follows the supply
    gate drop put the large drains 44 mV above the small ones and moved the
    rest current from 17.8 uA to 16.9 uA; both sides 2 um long at equal current
    density, 0.155 uA. A second cascode on the large side needs a gate line
-   above VCAS, which does not fit at 1.08 V.
+   above VCAS, which does not fit at 1.08 V. On the cascoded chain (isum bench
+   at tt, commit 119fa0d, schematic) the large side's cascodes at 4 um and
+   twice the width read 0.128 uA, at 8 um and four times the width
+   0.105 uA, and both sides at 4 um 0.130 uA, against 0.156 uA now. None of
+   these is in the circuit, because each multiplies the rectifiers' largest
+   devices in the drawn core.
 
 Core layout
 -----------
