@@ -474,6 +474,18 @@ Duty measured before the couplings settle
    Thirty mismatch samples at tt then give 49.55 to 50.55% in the whole
    sign-off run that the README records.
 
+Drift read before the RSSI settled
+   The drift bench held each level for 2.5 us, where the RSSI was still rising
+   about 12 mV in the last 0.5 us of every step, so the drift compared two
+   unsettled readings. At slow and -40 C the 30 mV reading came out 1.6 dB low
+   against 0.3 dB at its neighbours (whole run of commit 8d55b62). Each level
+   is now held for 6 us. At tt and slow the largest RSSI change then reads
+   0.55 and 0.67 dB, against 0.69 and 1.62 dB with the short steps
+   (rssi_drift, commit 119fa0d, schematic). The trim bench holds 4 us a step,
+   where the mean over the last 1 us still rises about 0.8 mV from one window
+   to the next on a 5 dB sweep step and 5.2 mV on the 100 mV trim reading
+   (rssi_trim at tt, schematic), which the trimmed rows include.
+
 Open failures
 -------------
 

@@ -46,7 +46,7 @@ def test_deck_codes_and_levels():
     levels = [float(x) for x in pwl[1::2]]
     assert levels[:2] == [0.0001, 0.0001]
     assert levels[2::2] == pytest.approx([x * 1e-3 for x in rssi_drift.LEVELS_MV])
-    assert "tran 20n 1.65e-05 0 20n" in deck
+    assert "tran 20n 3.4e-05 0 20n" in deck
 
 
 def test_readings_known_answer():
