@@ -570,9 +570,9 @@ Summing node above the sources at ss, 85 C and 1.08 V
    lower rectifier common mode (VCM in the bias cell) would close the case.
 
 Temperature drift left by the chain gain
-   At fixed mid codes the RSSI moves up to 0.69 dB from 27 C to -40 C and
-   85 C at tt, 1.62 dB at slow and 0.57 dB at fast (rssi_drift, whole run of
-   commit 8d55b62, schematic). The chain gain's curvature (see "Chain gain
+   At fixed mid codes the RSSI moves up to 0.55 dB from 27 C to -40 C and
+   85 C at tt, 0.67 dB at slow and 0.50 dB at fast (rssi_drift with 6 us
+   steps, commit e88f116, schematic). The chain gain's curvature (see "Chain gain
    drifts with temperature") lowers the readings at both ends, and the linear
    temperature term from the NB line can only tilt them. Its size was set on
    the rssi_drift bench at tt, with the figure the largest change at 1 to

@@ -19,7 +19,7 @@ The successive-detection limiter follows the receiver of *A 2.4-GHz CMOS Transce
 
 ## Results
 
-The macro's rows simulate the schematic of every block, atil_core included, at the kit's tt, slow (ss, 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, 85 C, bcs) corners and in a fixed-seed mismatch run. atil_core is drawn (layout/atil_core.tcl) and signed off on its own, but the extracted core is too slow for the macro's rows in CI (signoff/pending). Unless a row says otherwise, every figure below comes from the whole `signoff run signoff/atil.toml` of commit 8d55b62 on 8 cores, schematic view, whose table is written to build/signoff/atil/spec/table.md. Commit 63556be then switched the NB follower off in power-down, and commit 119fa0d set the stage loads 0.1 dB above their length at 8d55b62. The figures marked with those commits come from `signoff sim` runs of them.
+The macro's rows simulate the schematic of every block, atil_core included, at the kit's tt, slow (ss, 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, 85 C, bcs) corners and in a fixed-seed mismatch run. atil_core is drawn (layout/atil_core.tcl) and signed off on its own, but the extracted core is too slow for the macro's rows in CI (signoff/pending). Unless a row says otherwise, every figure below comes from the whole `signoff run signoff/atil.toml` of commit 8d55b62 on 8 cores, schematic view, whose table is written to build/signoff/atil/spec/table.md. Commit 63556be then switched the NB follower off in power-down, and commit 119fa0d set the stage loads 0.1 dB above their length at 8d55b62. The figures marked with those commits, and with e88f116, whose drift bench holds each level until the RSSI has settled, come from `signoff sim` runs of them.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The configuration adds rows of its own, from the design review in doc/design_rev
 | rssi_settle | 3.5 us | 2.47 us | 3.10 us | 1.96 us | rssi_block | met |
 | rssi_ripple | 2 mV | 1.02 mV | 0.78 mV | 1.36 mV | rssi_block | met |
 | rssi_trimmed_mismatch (10 samples at tt, judged at -40 and 85 C) | 2 dB | 0.34 to 1.24 dB (10 samples) | | | rssi_mismatch | met |
-| rssi_temp_drift, codes 16 and 32 | 0.5 dB | 0.69 dB | 1.62 dB | 0.57 dB | rssi_drift | unmet, pending |
+| rssi_temp_drift, codes 16 and 32 | 0.5 dB | 0.55 dB (e88f116) | 0.67 dB (e88f116) | 0.50 dB (e88f116) | rssi_drift | unmet at tt and slow, pending |
 | gain_drift, -40 to 85 C | 0.2 dB | 0.45 dB | 0.48 dB | 0.56 dB | rssi_drift | unmet, pending |
 | isum_regulation | 2 mV | 0.99 mV | 1.53 mV | 1.11 mV | rssi_drift | met |
 | slope_code | 4 to 27 | 16 | 9 | 23 | rssi_trim | met |
