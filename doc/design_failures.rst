@@ -575,7 +575,8 @@ Temperature drift left by the chain gain
    steps, commit e88f116, schematic). The chain gain's curvature (see "Chain gain
    drifts with temperature") lowers the readings at both ends, and the linear
    temperature term from the NB line can only tilt them. Its size was set on
-   the rssi_drift bench at tt, with the figure the largest change at 1 to
+   the rssi_drift bench at tt with its earlier 2.5 us steps, with the figure
+   the largest change at 1 to
    100 mV: 10 units 1.74 dB, 8 units 1.06 dB, 7 units 0.72 dB, 6 units
    0.57 dB, and eleven single-finger half units 0.92 dB (their current falls
    short of half the two-finger unit's). Six units are in the circuit, with
