@@ -572,14 +572,14 @@ Summing node above the sources at ss, 85 C and 1.08 V
 Temperature drift left by the chain gain
    At fixed mid codes the RSSI moves up to 0.55 dB from 27 C to -40 C and
    85 C at tt, 0.67 dB at slow and 0.50 dB at fast (rssi_drift with 6 us
-   steps, commit e88f116, schematic). The chain gain's curvature (see "Chain gain
-   drifts with temperature") lowers the readings at both ends, and the linear
+   steps, commit e88f116, schematic). The chain gain's curvature (see "Chain
+   gain drifts with temperature") lowers the readings at both ends, and the linear
    temperature term from the NB line can only tilt them. Its size was set on
    the rssi_drift bench at tt with its earlier 2.5 us steps, with the figure
-   the largest change at 1 to
-   100 mV: 10 units 1.74 dB, 8 units 1.06 dB, 7 units 0.72 dB, 6 units
-   0.57 dB, and eleven single-finger half units 0.92 dB (their current falls
-   short of half the two-finger unit's). Six units are in the circuit, with
+   the largest change at 1 to 100 mV: 10 units 1.74 dB, 8 units 1.06 dB,
+   7 units 0.72 dB, 6 units 0.57 dB, and eleven single-finger half units
+   0.92 dB (their current falls short of half the two-finger unit's). Six
+   units are in the circuit, with
    44 offset fingers holding the intercept code near 32 at tt. The trimmed
    rows hold, because the trim takes out the part at 27 C and the rest stays
    below 1.2 dB.
