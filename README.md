@@ -19,19 +19,19 @@ The successive-detection limiter follows the receiver of *A 2.4-GHz CMOS Transce
 
 ## Results
 
-The macro's rows simulate the schematic of every block, atil_core included, at the kit's tt, slow (ss, 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, 85 C, bcs) corners and in a fixed-seed mismatch run. atil_core is drawn (layout/atil_core.tcl) and signed off on its own, but the extracted core is too slow for the macro's rows in CI (signoff/pending). Unless a row says otherwise, every figure below comes from the whole `signoff run signoff/atil.toml` of commit 8d55b62 on 8 cores, schematic view, whose table is written to build/signoff/atil/spec/table.md. Commit 63556be then switched the NB follower off in power-down, and commit 119fa0d set the stage loads 0.1 dB above their length at 8d55b62. The figures marked with those commits, and with e88f116, whose drift bench holds each level until the RSSI has settled, come from `signoff sim` runs of them.
+The macro's rows simulate the schematic of every block, atil_core included, at the kit's tt, slow (ss, 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, 85 C, bcs) corners and in a fixed-seed mismatch run. atil_core is drawn (layout/atil_core.tcl) and signed off on its own, but the extracted core is too slow for the macro's rows in CI (signoff/pending). Unless a row says otherwise, every figure below comes from the `.ci/run` of commit 29bf552 in a clean clone on 8 cores, schematic view, whose `signoff run signoff/atil.toml` ended SIGNOFF OPEN and writes its table to build/signoff/atil/spec/table.md. The drift row is marked with commit e88f116, whose drift bench holds each level until the RSSI has settled, and comes from `signoff sim` runs of it.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| gain_typical | 49 to 51 dB | 50.77 dB (119fa0d) | | | gain | met |
-| gain | 48 to 52 dB | 50.77 dB (119fa0d) | 50.30 dB | 49.75 dB (119fa0d) | gain | met |
-| limited_flatness, 2 to 300 mV | 1.5 dB | 0.83 dB (119fa0d) | 0.53 dB | 1.45 dB (119fa0d) | limiter | met |
-| limited_phase, 2 to 300 mV | 6 deg | 1.21 deg (119fa0d) | 0.66 deg | 2.20 deg (119fa0d) | limiter | met |
-| rssi_trimmed, 1 to 100 mV, -40 to 85 C, 1.08 and 1.32 V | 2 dB | 0.32 to 0.63 dB | 0.28 to 0.92 dB | 0.22 to 1.19 dB | rssi_trim | met |
+| gain_typical | 49 to 51 dB | 50.77 dB | | | gain | met |
+| gain | 48 to 52 dB | 50.77 dB | 50.40 dB | 49.75 dB | gain | met |
+| limited_flatness, 2 to 300 mV | 1.5 dB | 0.83 dB | 0.52 dB | 1.45 dB | limiter | met |
+| limited_phase, 2 to 300 mV | 6 deg | 1.21 deg | 0.66 deg | 2.20 deg | limiter | met |
+| rssi_trimmed, 1 to 100 mV, -40 to 85 C, 1.08 and 1.32 V | 2 dB | 0.32 to 0.62 dB | 0.26 to 0.88 dB | 0.30 to 1.12 dB | rssi_trim | met |
 | duty_cycle, 5 mV, 30 mismatch samples | 45 to 55% | 49.52 to 50.70% | | | duty | met |
-| wake_up | 10 us | 6.25 us | 7.40 us | 5.54 us | wake | met |
+| wake_up | 10 us | 6.24 us | 7.40 us | 5.54 us | wake | met |
 | idd_active | 1.2 mA | 0.530 mA | | | supply | met |
-| idd_power_down (fast only) | 2 uA | | | 1.26 uA (63556be; 2.72 uA at 8d55b62) | supply | met |
+| idd_power_down (fast only) | 2 uA | | | 1.26 uA | supply | met |
 | rssi_stability | 45 deg | 81.0 deg | 82.8 deg | 78.5 deg | rssi_loop | met |
 | bias_startup_time | 2 us | 0.82 us | 0.71 us | 1.21 us | startup | met |
 | bias_startup_current | 1 uA | 10.1 uA | 7.2 uA | 13.1 uA | startup | met |
@@ -43,23 +43,23 @@ The configuration adds rows of its own, from the design review in doc/design_rev
 | own row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
 | stage_gm_id (tt only) | at least 22 /V | 24.5 /V | | | stage | met |
-| tap_spacing (tt only) | 1 dB | 0.20 dB | | | rssi_transfer | met |
+| tap_spacing (tt only) | 1 dB | 0.22 dB | | | rssi_transfer | met |
 | isum_supply (tt only) | 0.1 uA | 0.156 uA | | | isum | unmet, pending |
 | fast_settle_pulse | 5 us | 3.95 us | 4.73 us | 3.33 us | bias | met |
 | rssi_settle | 3.5 us | 2.47 us | 3.10 us | 1.96 us | rssi_block | met |
 | rssi_ripple | 2 mV | 1.02 mV | 0.78 mV | 1.36 mV | rssi_block | met |
-| rssi_trimmed_mismatch (10 samples at tt, judged at -40 and 85 C) | 2 dB | 0.34 to 1.24 dB (10 samples) | | | rssi_mismatch | met |
+| rssi_trimmed_mismatch (10 samples at tt, judged at -40 and 85 C) | 2 dB | 0.32 to 1.31 dB (10 samples) | | | rssi_mismatch | met |
 | rssi_temp_drift, codes 16 and 32 | 0.5 dB | 0.55 dB (e88f116) | 0.67 dB (e88f116) | 0.50 dB (e88f116) | rssi_drift | unmet at tt and slow, pending |
 | gain_drift, -40 to 85 C | 0.2 dB | 0.45 dB | 0.48 dB | 0.56 dB | rssi_drift | unmet, pending |
-| isum_regulation | 2 mV | 0.99 mV | 1.53 mV | 1.11 mV | rssi_drift | met |
+| isum_regulation | 2 mV | 0.99 mV | 1.53 mV | 1.10 mV | rssi_drift | met |
 | slope_code | 4 to 27 | 16 | 9 | 23 | rssi_trim | met |
 | intercept_code | 8 to 55 | 33 | 47 | 16 | rssi_trim | met |
-| gain_slow_hot (slow at 85 C) | 48 to 52 dB | | 50.59 dB | | gain | met |
-| gain_fast_low_supply (fast at 1.08 V) | 48 to 52 dB | | | 48.95 dB (119fa0d) | gain | met |
+| gain_slow_hot (slow at 85 C) | 48 to 52 dB | | 50.68 dB | | gain | met |
+| gain_fast_low_supply (fast at 1.08 V) | 48 to 52 dB | | | 48.95 dB | gain | met |
 
-The drawn core's own configuration, signoff/atil_core.toml, judges the layout: zero DRC errors in the kit's KLayout deck, an LVS match, and the core row core_gain (48 to 52 dB on the extracted netlist) from 50.14 to 50.96 dB over tt, slow and fast, with SIGNOFF PASS (`signoff run signoff/atil_core.toml` on commit 63556be; its planted layout fault is caught). The core measures 614 um by 257 um (doc/atil_core_layout.png).
+The drawn core's own configuration, signoff/atil_core.toml, judges the layout: zero DRC errors in the kit's KLayout deck, an LVS match, and the core row core_gain (48 to 52 dB on the extracted netlist) at 50.86, 50.31 and 50.05 dB at tt, slow and fast, with SIGNOFF PASS in the same `.ci/run` of commit 29bf552. The core measures 614 um by 257 um (doc/atil_core_layout.png).
 
-Two planted faults are caught. tests/faults/stage_half_load.patch (the rppd part of one load resistor of the gain stage drawn at half its length, in the schematic and in the layout table) is caught by gain_typical, which falls to 40.81 dB (a patched copy of commit b2acf25, simulated at tt with `signoff sim`). tests/faults/rect_small_wide.patch (the small device of each rectifier's pair b drawn at twice its width) is caught by LVS in signoff/atil_core.toml.
+Two planted faults are caught in that run. tests/faults/stage_half_load.patch (the rppd part of one load resistor of the gain stage drawn at half its length, in the schematic and in the layout table) is caught by gain_typical, which falls to 40.90 dB. tests/faults/rect_small_wide.patch (the small device of each rectifier's pair b drawn at twice its width) is caught by LVS in signoff/atil_core.toml. ATIL has no logic, so there is no logic fault and no OpenROAD flow.
 
 The crossings of process, passives, temperature and supply that the locked corners leave out were run with `make crossings` on commit 119fa0d, schematic, and their record is doc/crossings.rst. Every block bench holds at all eleven crossings. The chain gain spans 48.35 to 51.98 dB there, so its margins to the 48 and 52 dB limits are under 0.4 dB.
 
@@ -110,4 +110,4 @@ You need the machine's tools where they lie: ngspice 45, Magic, Netgen, KLayout 
 
 ## Run time
 
-The whole `signoff run signoff/atil.toml` of commit 8d55b62 took 28 minutes for its spec check on 8 cores, with the rows on the core's schematic. The trim bench keeps its ngspice runs in build/cache/ngspice under a digest of the deck and of every file it reads (netlist, fixtures, the kit's models, the OSDI models and ngspice), so the judging conditions of a corner share one trim at 27 C and 1.2 V, and runs that need the same result wait for the first. `make clean` removes the kept runs. The duty (30 samples), rssi_mismatch (10 samples) and rssi_trim (21 runs) benches take most of the time. On the extracted core the same rows would take an estimated 80 to 125 minutes (signoff/pending).
+The `.ci/run` of commit 29bf552 in a clean clone took 25 minutes on 8 cores, of which 23.5 minutes were the spec check of `signoff run signoff/atil.toml`, with the rows on the core's schematic. `signoff run signoff/atil_core.toml` took under a minute of it. The trim bench keeps its ngspice runs in build/cache/ngspice under a digest of the deck and of every file it reads (netlist, fixtures, the kit's models, the OSDI models and ngspice), so the judging conditions of a corner share one trim at 27 C and 1.2 V, and runs that need the same result wait for the first. `make clean` removes the kept runs. The duty (30 samples), rssi_mismatch (10 samples) and rssi_trim (21 runs) benches take most of the time. On the extracted core the same rows would take an estimated 80 to 125 minutes (signoff/pending).
