@@ -148,15 +148,15 @@ def run_cached(deck, folder, name, outputs, cache=None):
     """
     cache = cache or CACHE
     os.makedirs(cache, exist_ok=True)
-    with open(os.path.join(folder, name + ".sp"), "w") as handle:
-        handle.write(deck)
     key = run_key(deck, folder, outputs)
     entry = os.path.join(cache, key)
     with open(entry + ".lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
 
-        # copy a stored result into this run's folder
+        # copy a stored result into this run's folder, beside the deck it stands for
         if os.path.isdir(entry):
+            with open(os.path.join(folder, name + ".sp"), "w") as handle:
+                handle.write(deck)
             try:
                 for output in outputs:
                     shutil.copyfile(os.path.join(entry, output), os.path.join(folder, output))

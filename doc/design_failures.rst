@@ -211,22 +211,24 @@ Tail copies off their reference when cold
    VCM less a pair gate drop: 0.298, 0.379 and 0.454 V at -40, 27 and 85 C,
    against 0.383 to 0.396 V on the diode-connected NB unit. The tails then ran
    3.4% below four times the reference when cold and 1.5% above when hot
-   (operating points of the gain bench at tt, schematic). Tails and reference
+   (operating-point probes of the gain bench's deck at tt, on uncommitted
+   variants between commits 9a4f059 and a984d5a, schematic). Tails and reference
    6 um long moved this by only a quarter, and a unit four times wider made it
    worse, because NB and with it VCM and the tail drains fell. NB is now
    regulated: a core copy feeds a pair replica (20u/0.3u, gate on VCM) whose
    source holds the reference unit's drain at the tails' drain voltage, and a
    source follower lets NB sit below the replica's drain, which a diode
    connection cannot do when hot. The ratio is then 4.013, 4.018 and 4.022 at
-   -40, 27 and 85 C. The loop's dominant pole is 2 pF on the replica's drain.
+   -40, 27 and 85 C (same probes). The loop's dominant pole is 2 pF on the replica's drain.
    The VCM reference string keeps a diode-connected unit of its own.
 
 Core gm/ID apart from the pairs'
    The core's units were 40u/1u, the pairs 40u/0.3u. With the tails fixed,
    the gain still fell 0.87 dB at -40 C at tt. Core units of 20u/0.3u, at the
    pairs' length and current density, brought the drift to +0.16/-0.51 dB at
-   tt, +0.45/-0.86 dB at slow and +0.19/-0.42 dB at fast (-40 C/85 C, gain
-   bench, schematic). Units of 30u/0.5u and pairs of 53.3u/0.4u with matching
+   tt, +0.45/-0.86 dB at slow and +0.19/-0.42 dB at fast (-40 C/85 C,
+   signoff sim of the gain bench on uncommitted variants between commits
+   9a4f059 and a984d5a, schematic). Units of 30u/0.5u and pairs of 53.3u/0.4u with matching
    core units were worse.
 
 Master current followed the supply
@@ -240,21 +242,45 @@ Master current followed the supply
    density (40u/2u), which puts the 4x drains at the 1x drain, and the 4x
    cascode's gate is boosted by a 1x unit on its own core copy. The master
    current then moves 0.76% at tt and 1.2% at slow over the supply range (dc
-   probe of atil_bias). A PMOS mirror of 48u/12u took that to 0.51%, but its
-   gate capacitance slowed start-up to 3.3 us at tt, against the 2 us row, so
-   the mirror keeps 24u/6u. A booster a tenth as wide held the 4x drains 75 mV
-   higher, which flattened the gain over temperature, but at slow and 1.08 V
-   the cascode was left with 6 mV of drain and start-up took 2.32 us.
+   operating points of atil_bias alone under the tt and slow headers, on
+   uncommitted variants between commits a984d5a and b872904, schematic). A
+   PMOS mirror of 48u/12u took that to 0.51%, but its gate capacitance slowed
+   start-up to 3.3 us at tt, against the 2 us row, so the mirror keeps 24u/6u.
+   A booster a tenth as wide held the 4x drains 75 mV higher, which flattened
+   the gain over temperature, but at slow and 1.08 V the cascode was left with
+   6 mV of drain and start-up took 2.32 us (startup bench, signoff sim on the
+   same variants, schematic).
 
 Cascode loss grows with temperature
    The cascode passes the pair's current less completely as the pair's output
    conductance, which stays near 1.9 ID/V while gm/ID falls as 1/T, grows
    against the cascode's transconductance. At slow the stage gain's share that
-   reaches the load fell from 0.950 at -40 C to 0.915 at 85 C. About 17% of
+   reaches the load fell from 0.950 at -40 C to 0.915 at 85 C (operating-point
+   and ac probes of the gain bench's deck at slow, uncommitted variant before
+   commit a984d5a, schematic). About 17% of
    each load is now rsil (0.5u/83u, +3100 ppm/K) in series with the rppd,
    which tilts the stage gain back by about 500 ppm/K. rsil spreads 14% over
    the resistor corners against rppd's 10%, which moves the chain 0.3 dB at
    the wcs and bcs corners. The remaining drift is a curvature, below.
+
+NB follower leaked in power-down
+   The whole run of commit 8d55b62 read idd_power_down at 2.72 uA at fast,
+   against 2 uA and 1.19 uA before the NB loop (schematic). The loop's source
+   follower (40u/0.3u) had its drain on VDD and its gate and source clamped
+   low, so at ff and 85 C its subthreshold current flowed from VDD. A PMOS
+   switch on EN now cuts its drain off, and the supply bench reads 1.26 uA at
+   fast (signoff sim, commit 63556be, and the .ci/run of commit 29bf552,
+   schematic).
+
+Gate nodes off VCM in one operating point
+   One uncommitted variant between commits b872904 and 8d55b62, which still
+   carried the RSSI block of commit 9a4f059, put the gate nodes of stages 2 to
+   5 about 146 mV above VCM in the operating point at tt and -40 C, and stage
+   1's 25 mV below. The tails then ran 5% high and the gain bench read
+   0.66 dB more there. With the present RSSI block the same nodes sit at VCM,
+   and a nodeset at the high value returns to VCM. The cause was not found.
+   It is recorded because the gate nodes hang on 3.2 MOhm, where a few tens of
+   nA of leakage would show.
 
 Chain gain outside the limits at crossings
    Before the stage cascodes, ``make crossings`` read the chain gain from
@@ -500,10 +526,14 @@ Chain gain drifts with temperature
    moved +0.04/-1.12, +0.34/-1.56 and -0.11/-0.55 dB. The fixes and attempts
    are in "Pairs' drain voltage took the supply" and the entries after it. What
    is left is a curvature, low at both ends, which no linear tempco in the
-   loads can take out. The rsil share sets the tilt: 5% left +0.16/-0.51 dB at
-   tt and +0.45/-0.86 dB at slow, 17% (now) leaves the figures above. The
-   core's 4x drains held 75 mV above the 1x drain gave -0.42/0.00 dB at tt and
-   -0.36/-0.15 dB at slow, but no start-up at slow within 2 us.
+   loads can take out. The rsil share sets the tilt. Before the core's
+   cascode was boosted, loads of rppd alone left +0.16/-0.51 dB at tt and
+   +0.45/-0.86 dB at slow, and a 5% share -0.27/-0.15 and +0.01/-0.50 dB.
+   With the boosted core, a 17% share leaves the figures above. The core's 4x
+   drains held 75 mV above the 1x drain gave -0.42/0.00 dB at tt and
+   -0.36/-0.15 dB at slow, but start-up at slow took 2.32 us against 2 us.
+   These figures come from signoff sim of the gain bench on uncommitted
+   variants between commits 9a4f059 and b872904, schematic.
 
 Summing node above the sources at ss, 85 C and 1.08 V
    The rectifier's small side needs its summing node at least its common

@@ -162,7 +162,7 @@ in ``signoff/pending`` with its figure.
      - Constant-gm core moved into weak inversion, stage pairs cascoded on a
        fixed line (VCP) 0.2 V above VCM, and the core's 4x cascode boosted, so
        neither the pairs' drains nor the master current follow the supply.
-     - ``gain`` at every corner on the extracted core; rows ``gain_slow_hot``
+     - ``gain`` at every corner (schematic); rows ``gain_slow_hot``
        and ``gain_fast_low_supply`` for the two crossings that a locked corner
        reaches; the core row ``core_gain`` in ``signoff/atil_core.toml``;
        ``make crossings``.
@@ -191,7 +191,8 @@ in ``signoff/pending`` with its figure.
      - medium
      - The bar is an inversion coefficient near 0.06. The rectifier loads each
        gate node with 40.8 fF (ac at 2 MHz, tt, schematic), against 63.0 fF before.
-     - ``stage`` block bench; ``gain`` at every corner on the extracted core.
+     - ``stage`` block bench; ``gain`` at every corner (schematic); the core
+       row ``core_gain`` on the extracted core in ``signoff/atil_core.toml``.
    * - R17
      - Every drawn resistor: Magic writes rppd and rhigh without EXTBlock and
        rhigh without nSD, so the KLayout deck flags them all.
