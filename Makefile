@@ -11,12 +11,16 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 check: layout test signoff
 
-# atil_core from layout/atil_core.tcl, finished with the resistor layers that Magic leaves out
+# atil_core from layout/atil_core.tcl, finished with the resistor layers that Magic leaves out,
+# then extracted and reduced for the macro's benches
 layout:
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/atil_core.tcl > magic.log 2>&1 < /dev/null
 	@grep "atil_core:" build/layout/magic.log
 	$(KLAYOUT_PYTHON) layout/finish.py build/layout/atil_core_magic.gds build/layout/atil_core.gds doc/atil_core_layout.png
+	signoff extract signoff/atil_core.toml atil_core
+	mkdir -p build/reduced
+	$(PYTHON) -m atil.reduce build/extracted/atil_core.spice build/reduced/atil_core.spice
 
 test:
 	$(PYTHON) -m pytest -q tests
