@@ -49,7 +49,7 @@ set content_left 5.0
 set tracks {
     0 {rin_n 0 NR 1 VSS 2 rin_p 3}
     1 {VSS 0 taila 1 tailb 2 da 3 ea 4 eb 5 db 6 VDD 7 ISUM 8}
-    2 {VCAS 0 gn 1 VSS 2 NB 3 FS 4 gp 5}
+    2 {VCAS 0 gn 1 VSS 2 FS 3 NB 4 gp 5}
     3 {gp 0 fsp 1 tail 2 fsn 3 gn 4 VSS 5 dn 6 dp 7 outn 8 outp 9 ln 0 lp 1 lsp 2 lsn 3}
     4 {VCP 0 jn 1 jp 2 FSB 3 jd 4 VDD 1}
     5 {VDD 0 outn 1 fsn 2 outp 3 gp 4 fsp 5 gn 6 lsn 1 lsp 2 ln 3 lp 4 jp 2 jn 5}
@@ -64,8 +64,8 @@ set trunks {
     VDD  {1 7}
     ISUM {1 8}
     VCAS {2 0}
-    NB   {2 3}
-    FS   {2 4}
+    NB   {2 4}
+    FS   {2 3}
     VCP  {4 0}
     FSB  {4 3}
     VCM  {6 1}
