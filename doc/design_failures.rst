@@ -841,3 +841,52 @@ rsil contacts taken for rppd contacts
    side, which leaves 0.64 um between the EXTBlocks, and the rsil needs no
    layer from layout/finish.py. `signoff run signoff/atil_core.toml` then
    passes with core_gain at 49.97, 48.77 and 49.98 dB at tt, slow and fast.
+
+Extracted core too slow for the macro's rows
+   A whole run with every macro row on Magic's netlist of the core had
+   finished only four benches after 34 minutes on 8 cores. The limiter deck at
+   tt took 184 s on that netlist against 69 s on the schematic (four direct
+   ngspice runs side by side, circuit of commit cad47ef). Three things cost
+   the time: 446 resistor-body nodes that touch only capacitors, every finger
+   as its own PSP device, and every resistor segment as its own r3_cmc device
+   with a thermal node. atil/reduce.py, run by `make layout`, takes the body
+   nodes out by Kron reduction of the capacitance matrix, joins parallel
+   fingers into one device with m, and joins the rhigh segments into sections
+   of at most 200 um, lengthened by the contact heads of the joints they lose
+   so that their resistance stays. The kit's resistor models carry each body's
+   own capacitance to the substrate terminal, so the body nodes' coupling
+   leaves in series. The reduced netlist keeps 72% of Magic's capacitance and
+   ran the same deck in 72 s. Fingers joined without the rhigh sections still
+   took 102 s against 83 s on the schematic, run one at a time.
+
+   The sections are a lumped view of the 1000 um bias lines. On the limiter
+   deck at tt the 2 mV phase reads -6.054 deg on Magic's netlist, -6.118 deg
+   with 200 um sections and -6.075 deg with 120 um ones. Whole lines read
+   -7.25 deg, which is why the lines keep five sections. The flatness reads
+   0.8526 dB on Magic's netlist and 0.8522 dB reduced. signoff/atil_core.toml
+   still signs off the core on Magic's own netlist.
+
+   The rssi_transfer bench reads each rectifier's current from its devices,
+   and the stage bench a pair device's gm/ID, which the flat netlist
+   renumbers. Those two benches and their rows now run on the schematic in
+   signoff/atil_blocks.toml.
+
+Fast-settle trunk beside the P gate track
+   With the macro's rows on the extracted core, wake_up read 10.42 us at slow
+   against 10 us (7.40 us on the schematic). At the fast-settle release the
+   output stepped to a -0.19 V mean and took the coupling time constant to
+   recover. The FS trunk ran on the track next to the P gate track in every
+   stage column and coupled 2.26 fF to gNp against 0.16 fF to gNn, so its
+   falling edge kicked about 30 mV of differential step into every gate node.
+   FS now runs between the VSS and NB tracks, which leaves 0.160 fF and
+   0.156 fF, and wake_up reads 7.38 us at slow (`signoff sim
+   signoff/atil.toml wake --corner slow`, extracted, commit 92e1e3a).
+
+rsil loads heavier in the layout
+   The rsil part of each stage load is drawn as seven segments joined in
+   metal, and every joint adds two contact heads (9 Ohm each at w = 0.5 um),
+   so the drawn rsil measures 1243 Ohm against 1135 Ohm for the schematic's
+   single device (ngspice operating point at tt, 27 C). LVS does not compare
+   resistor bodies. The chain gain reads about 0.1 dB higher on the extracted
+   core for it (50.86 dB against 50.77 dB at tt), and the schematic still has
+   the single device.
