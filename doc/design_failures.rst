@@ -887,6 +887,8 @@ rsil loads heavier in the layout
    metal, and every joint adds two contact heads (9 Ohm each at w = 0.5 um),
    so the drawn rsil measures 1243 Ohm against 1135 Ohm for the schematic's
    single device (ngspice operating point at tt, 27 C). LVS does not compare
-   resistor bodies. The chain gain reads about 0.1 dB higher on the extracted
-   core for it (50.86 dB against 50.77 dB at tt), and the schematic still has
+   resistor bodies. The heads add 1.6% to each load, which by gain in
+   proportion to the load is about 0.7 dB over five stages, and that makes up
+   most of what the gate nodes' parasitics take. The extracted core reads
+   50.86 dB at tt against 50.77 dB on the schematic. The schematic still has
    the single device.
