@@ -884,10 +884,10 @@ Fast-settle trunk beside the P gate track
 
 rsil loads heavier in the layout
    The rsil part of each stage load is drawn as seven segments joined in
-   metal, and every joint adds two contact heads (9 Ohm each at w = 0.5 um),
-   so the drawn rsil measures 1243 Ohm against 1135 Ohm for the schematic's
-   single device (ngspice operating point at tt, 27 C). LVS does not compare
-   resistor bodies. The heads add 1.6% to each load, which by gain in
+   metal, and every joint adds two contact heads, 18 Ohm at w = 0.5 um (an
+   ngspice operating point of one joint at tt and 27 C). The drawn rsil is
+   then 1243 Ohm against 1135 Ohm for the schematic's single device. LVS does
+   not compare resistor bodies. The heads add 1.6% to each load, which by gain in
    proportion to the load is about 0.7 dB over five stages, and that makes up
    most of what the gate nodes' parasitics take. The extracted core reads
    50.86 dB at tt against 50.77 dB on the schematic. The schematic still has
