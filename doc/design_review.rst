@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who saw only the
 specification, the locked limits and the plan, and again later from the plan
 alone. Each finding below names the failing case, its severity, the fix carried
 by the design and the bench or test that covers it. A bench named here runs in
-``signoff run signoff/atil.toml`` unless the table says otherwise.
+``signoff run signoff/atil.toml``, where atil_core is its extracted netlist as
+reduced by ``atil/reduce.py``, unless the table says otherwise. The ``stage``
+and ``rssi_transfer`` block benches probe devices inside the core, so they run
+on the schematic in ``signoff run signoff/atil_blocks.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +165,7 @@ in ``signoff/pending`` with its figure.
      - Constant-gm core moved into weak inversion, stage pairs cascoded on a
        fixed line (VCP) 0.2 V above VCM, and the core's 4x cascode boosted, so
        neither the pairs' drains nor the master current follow the supply.
-     - ``gain`` at every corner (schematic); rows ``gain_slow_hot``
+     - ``gain`` at every corner (extracted); rows ``gain_slow_hot``
        and ``gain_fast_low_supply`` for the two crossings that a locked corner
        reaches; the core row ``core_gain`` in ``signoff/atil_core.toml``;
        ``make crossings``.
@@ -191,8 +194,9 @@ in ``signoff/pending`` with its figure.
      - medium
      - The bar is an inversion coefficient near 0.06. The rectifier loads each
        gate node with 40.8 fF (ac at 2 MHz, tt, schematic), against 63.0 fF before.
-     - ``stage`` block bench; ``gain`` at every corner (schematic); the core
-       row ``core_gain`` on the extracted core in ``signoff/atil_core.toml``.
+     - ``stage`` block bench; ``gain`` at every corner (extracted); the core
+       row ``core_gain`` on Magic's own extracted netlist in
+       ``signoff/atil_core.toml``.
    * - R17
      - Every drawn resistor: Magic writes rppd and rhigh without EXTBlock and
        rhigh without nSD, so the KLayout deck flags them all.
