@@ -15,20 +15,7 @@ def load_wrdata(path, names=None):
     Returns a dict of column name to array. A missing file, an empty table or a
     line that does not parse raises MeasureError.
     """
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
-    header = lines[0]
-    try:
-        rows = np.array([[float(x) for x in row] for row in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: unparsed line: {error}") from error
-    if rows.ndim != 2 or rows.shape[1] != len(header):
-        raise MeasureError(f"{path}: rows do not match the header {header}")
+    header, rows = load_wrdata_columns(path)
     table = {name: rows[:, i] for i, name in enumerate(header)}
     for name in names or []:
         if name not in table:
@@ -196,3 +183,103 @@ def phase_spread(phases):
         delta = (phase - unwrapped[0] + 180.0) % 360.0 - 180.0
         unwrapped.append(unwrapped[0] + delta)
     return float(max(unwrapped) - min(unwrapped))
+
+
+def load_ac_wrdata(path, names):
+    """Read an ngspice wrdata file of complex vectors over frequency.
+
+    wrdata writes each complex vector as a real and an imaginary column under
+    one name. Returns the frequency and a dict of name to complex array.
+    """
+    header, rows = load_wrdata_columns(path)
+    if header[0] != "frequency" or len(header) % 2 != 1:
+        raise MeasureError(f"{path}: header {header} is not frequency and complex pairs")
+    values = {}
+    for k in range(1, len(header), 2):
+        if header[k] != header[k + 1]:
+            raise MeasureError(f"{path}: column {header[k]} has no imaginary part")
+        values[header[k]] = rows[:, k] + 1j * rows[:, k + 1]
+    for name in names:
+        if name not in values:
+            raise MeasureError(f"{path}: no column {name}")
+    return rows[:, 0], values
+
+
+def load_wrdata_columns(path):
+    """Header words and the rows of a wrdata file, as read."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    try:
+        rows = np.array([[float(x) for x in row] for row in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line: {error}") from error
+    if rows.ndim != 2 or rows.shape[1] != len(lines[0]):
+        raise MeasureError(f"{path}: rows do not match the header {lines[0]}")
+    return lines[0], rows
+
+
+def loop_gain(v_return, v_inject, i_driver, i_load):
+    """Loop gain at a break from a voltage and a current injection run.
+
+    The voltage run gives v_inject on the driven side of the series source and
+    v_return on the driving side. The current run gives the injected current's
+    parts into the driving side (i_driver) and into the driven side (i_load).
+    Middlebrook's combination holds for a break of any impedance and for a
+    bilateral path. A negative feedback loop has a positive real gain at low
+    frequency.
+    """
+    arrays = [np.asarray(x, dtype=complex) for x in (v_return, v_inject, i_driver, i_load)]
+    if len({a.shape for a in arrays}) != 1 or arrays[0].ndim != 1:
+        raise MeasureError("injection runs differ in length")
+    if not all(np.all(np.isfinite(a)) for a in arrays):
+        raise MeasureError("injection run holds a value that is not finite")
+    v_return, v_inject, i_driver, i_load = arrays
+    if np.any(v_inject == 0) or np.any(i_load == 0):
+        raise MeasureError("injection run divides by zero")
+    voltage_gain = -v_return / v_inject
+    current_gain = i_driver / i_load
+    return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+
+
+def phase_margin(freq, loop):
+    """Phase margin in degrees and unity-gain frequency of a loop gain.
+
+    The phase is unwrapped from the lowest frequency, where the loop must have
+    more than unity gain and a phase within 90 degrees of zero. Where the gain
+    crosses 0 dB more than once, the smallest margin and the highest crossing
+    are returned. A loop that never crosses 0 dB raises MeasureError.
+    """
+    freq = np.asarray(freq, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if freq.ndim != 1 or freq.shape != loop.shape or freq.size < 2:
+        raise MeasureError("frequency and loop gain must be 1-D arrays of one length")
+    if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(loop)):
+        raise MeasureError("loop gain holds a value that is not finite")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency is not positive and rising")
+    if np.any(loop == 0):
+        raise MeasureError("loop gain is zero at some frequency")
+
+    # magnitude and unwrapped phase
+    gain_db = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if gain_db[0] <= 0:
+        raise MeasureError(f"loop gain is {gain_db[0]:.3g} dB at {freq[0]:g} Hz, below unity")
+    if abs(phase[0]) >= 90:
+        raise MeasureError(f"loop phase is {phase[0]:.4g} deg at {freq[0]:g} Hz, not negative feedback")
+
+    # interpolate each 0 dB crossing on a log frequency axis
+    above = gain_db > 0
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if index.size == 0:
+        raise MeasureError(f"loop gain does not cross 0 dB up to {freq[-1]:g} Hz")
+    fraction = gain_db[index] / (gain_db[index] - gain_db[index + 1])
+    log_freq = np.log10(freq)
+    crossings = 10 ** (log_freq[index] + fraction * (log_freq[index + 1] - log_freq[index]))
+    margins = 180 + phase[index] + fraction * (phase[index + 1] - phase[index])
+    return float(np.min(margins)), float(crossings[-1])
