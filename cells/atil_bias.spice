@@ -88,8 +88,13 @@ xldb mir mir VDD VDD sg13_lv_pmos w=2u l=1u
 * The source device can deliver about 100 uA to charge the couplings at wake-up.
 xsrc VCM drv VDD VDD sg13_lv_pmos w=8u l=0.5u
 xsink VCM NB VSS VSS sg13_lv_nmos w=4u l=2u
-* Miller compensation, 0.6 pF with a 5 kOhm zero resistor
-xrz drv zero VSS rppd w=0.5u l=10u b=0
+* Miller compensation, 0.6 pF with a 15 kOhm zero resistor
+* 5 kOhm, below 1/gm of xsrc (8 kOhm at fast), left the zero in the right
+* half-plane and 44.5 degrees of phase margin at fast. 15 kOhm puts it in the
+* left half-plane, at 33 to 45 MHz, and gives 59 to 65 degrees over the corners
+* (bias_loops). A larger capacitor would also do, but slows the buffer's
+* recovery from the fast-settle load.
+xrz drv zero VSS rppd w=0.5u l=30u b=0
 xcc zero VCM cap_cmim w=20u l=20u
 
 * power-down clamps

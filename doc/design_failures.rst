@@ -53,6 +53,20 @@ Start-up sense too weak for the wider core
    schematic). The sense copy is again a quarter of the unit (10 um), and the
    startup bench reads 0.34, 0.48 and 0.57 us at tt, slow and fast.
 
+VCM buffer phase margin below 45 degrees at fast
+   The VCM buffer's loop had 44.5 degrees of phase margin at fast (46.2 at
+   tt and 48.8 at slow), crossing unity gain at 8.5 MHz, because its 5 kOhm
+   zero resistor was below 1/gm of the source device xsrc (8 kOhm at fast)
+   and left the compensation zero in the right half-plane. The resistor is
+   now 15 kOhm, which moves the zero into the left half-plane at 33 to 45 MHz,
+   and the loop keeps 58.7, 61.5 and 64.9 degrees at fast, tt and slow
+   (``bias_loops`` bench, schematic). A 1 mV step in series with the loop's
+   break at tt overshoots by 8.5% (22.0% before), against 7.5% (22.1%) for a
+   two-pole loop of the same margin. A 0.9 pF capacitor with a 10 kOhm
+   resistor gave a similar margin, but VCM then sagged 44 mV at slow when the
+   fast-settle switches closed, against 17 mV before and 24 mV with the
+   15 kOhm resistor (``bias`` bench).
+
 Signal chain
 ------------
 

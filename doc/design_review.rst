@@ -200,6 +200,19 @@ in ``signoff/pending`` with its figure.
      - ``layout/finish.py`` adds both layers to the GDS that Magic writes, and
        the layout key names the finished GDS.
      - ``signoff run signoff/atil_core.toml`` (drc).
+   * - R18
+     - The three loops of the bias cell (NB regulation, the gain booster of
+       the core's cascode and the VCM buffer) were never analysed in ac. The
+       transient benches only show an oscillation once it grows.
+     - medium
+     - The VCM buffer's zero resistor is 15 kOhm instead of 5 kOhm, which
+       lifts its phase margin at fast from 44.5 to 58.7 degrees (see
+       design_failures.rst). The NB loop and the booster keep at least 79 and
+       75 degrees as drawn.
+     - ``bias_loops`` block bench at every corner (schematic), which breaks
+       each loop at one gate and combines a voltage and a current injection,
+       with the rows ``nb_loop_margin``, ``boost_loop_margin`` and
+       ``vcm_loop_margin`` (45 degrees).
    * - C1
      - Crossings of process, passives, temperature and supply that the locked
        corners leave out.
