@@ -212,7 +212,7 @@ in ``signoff/pending`` with its figure.
      - The VCM buffer's zero resistor is 15 kOhm instead of 5 kOhm, which
        lifts its phase margin at fast from 44.5 to 58.7 degrees (see
        design_failures.rst). The NB loop and the booster keep at least 79 and
-       75 degrees as drawn.
+       75 degrees unchanged.
      - ``bias_loops`` block bench at every corner (schematic), which breaks
        each loop at one gate and combines a voltage and a current injection,
        with the rows ``nb_loop_margin``, ``boost_loop_margin`` and
