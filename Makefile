@@ -25,12 +25,21 @@ layout:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, because the block and
+# core configurations keep only two or three cores busy for a few minutes. The logs
+# are printed once all have ended, and a failure of any fails the target.
 signoff:
-	@set -e; for config in $(CONFIGS); do \
-	  echo "make: signoff run $$config"; \
-	  signoff run $$config; \
-	done
-	@echo "make: still open (signoff/pending):"; cat signoff/pending
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/logs/$$name.status; \
+	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "make: signoff run $$config"; cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	echo "make: still open (signoff/pending):"; cat signoff/pending; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=gain CORNER=tt
 sim:

@@ -14,10 +14,10 @@ import numpy as np
 # substrate terminal, so the body nodes are taken out by Kron reduction, which
 # keeps every capacitance between the remaining nodes exactly.
 
-SECTION_M = 200e-6  # rhigh lines are kept in sections of at most this length
+SECTION_M = 200e-6  # longest rhigh section
 CMIN_F = 1e-17      # smaller capacitors are dropped
 DROP_SHARE = 0.01   # and may hold at most this share of the capacitance
-MERGED = "rhigh"    # the only resistor whose segments are joined
+SECTIONS = {"rhigh": SECTION_M}  # joined resistors and their longest section
 SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 SUMMED = ("ad", "as", "pd", "ps")
 SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
@@ -36,22 +36,26 @@ def number(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def kit_head(pdk_root):
-    """Return (head resistance times width, sheet resistance, width offset) of rhigh."""
-    path = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "models", "resistors_mod.lib")
-    with open(path) as handle:
+def kit_head(pdk_root, model):
+    """Return (head resistance times width, typical sheet resistance, width offset)."""
+    models = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    with open(os.path.join(models, "resistors_mod.lib")) as handle:
         text = handle.read()
-    body = re.search(rf"^\.subckt {MERGED} .*?^\.ends", text, re.M | re.S | re.I)
-    if not body:
-        raise NetlistError(f"{path}: no subcircuit {MERGED}")
+    body = re.search(rf"^\.subckt {model} .*?^\.ends", text, re.M | re.S | re.I)
+    with open(os.path.join(models, "cornerRES.lib")) as handle:
+        corners = handle.read()
+    typical = re.search(r"^\.lib res_typ\b.*?^\.endl", corners, re.M | re.S | re.I)
+    if not body or not typical:
+        raise NetlistError(f"{models}: no subcircuit {model} or no res_typ section")
     fields = {}
-    for name, pattern in (("rzspec", r"rzspec=([-+0-9.e]+)"), ("rshspec", r"rshspec=([-+0-9.e]+)"),
-                          ("offset", r"weff=w([-+][0-9.e-]+)")):
-        found = re.search(pattern, body.group(0))
+    for name, source, pattern in (("rzspec", body, r"rzspec=([-+0-9.e]+)"),
+                                  ("offset", body, r"weff=w([-+][0-9.e-]+)"),
+                                  ("rsh", typical, rf"rsh_{model}\s*=\s*([-+0-9.e]+)")):
+        found = re.search(pattern, source.group(0))
         if not found:
-            raise NetlistError(f"{path}: no {name} in {MERGED}")
+            raise NetlistError(f"{models}: no {name} for {model}")
         fields[name] = float(found.group(1))
-    return fields["rzspec"], fields["rshspec"], fields["offset"]
+    return fields["rzspec"], fields["rsh"], fields["offset"]
 
 
 def read(path):
@@ -139,6 +143,10 @@ def merge_fingers(instances):
             nodes = [nodes[2], nodes[1], nodes[0], nodes[3]]
             params = {SWAP.get(k, k): v for k, v in params.items()}
         size = tuple((k, v) for k, v in params.items() if k not in SUMMED)
+
+        # drop dummies with every terminal on one net, which carry nothing
+        if model.startswith("sg13_") and len(set(nodes)) == 1:
+            continue
         groups.setdefault((tuple(nodes), model, size), []).append((words[0], params))
 
     # average the junction areas and perimeters, which keeps their sums
@@ -154,14 +162,15 @@ def merge_fingers(instances):
     return merged
 
 
-def merge_sections(devices, capacitors, ports, head):
-    """Join series segments of rhigh into sections of at most SECTION_M.
+def merge_sections(devices, capacitors, ports, heads):
+    """Join series segments of one resistor into sections.
 
-    A joint between two segments of the same width and substrate, which touches
-    nothing else, goes. Its capacitors move to the section's two ends in inverse
-    proportion to the length on either side, and the section is lengthened by the
-    two contact heads that the joint had, so that its resistance stays."""
-    rzspec, rsh, offset = head
+    A joint between two segments of the same model, width and substrate, which
+    touches nothing else, goes. Its capacitors move to the section's two ends in
+    inverse proportion to the length on either side, and the section is
+    lengthened by the two contact heads that the joint had, so that its
+    resistance stays. Sections stay short, because the rhigh bias lines act as
+    distributed RC lines at 2 MHz."""
     while True:
         use = collections.defaultdict(list)
         for i, words in enumerate(devices):
@@ -175,24 +184,24 @@ def merge_sections(devices, capacitors, ports, head):
             (i, slot_i), (j, slot_j) = places
             if slot_i > 1 or slot_j > 1:
                 continue
-            nodes_i, model_i, params_i = split(devices[i])
+            nodes_i, model, params_i = split(devices[i])
             nodes_j, model_j, params_j = split(devices[j])
-            if model_i != MERGED or model_j != MERGED or nodes_i[2] != nodes_j[2]:
+            if model not in SECTIONS or model_j != model or nodes_i[2] != nodes_j[2]:
                 continue
             if set(params_i) != {"l", "w"} or set(params_j) != {"l", "w"} or params_i["w"] != params_j["w"]:
                 continue
             length_i, length_j = number(params_i["l"]), number(params_j["l"])
-            width = number(params_i["w"])
-            heads = 2 * rzspec / width * (width + offset) / rsh
-            length = length_i + length_j + heads
 
             # heads from earlier joins lengthen a section by well under 1%
-            if length_i + length_j > 1.01 * SECTION_M:
+            if length_i + length_j > 1.01 * SECTIONS[model]:
                 continue
+            rzspec, rsh, offset = heads[model]
+            width = number(params_i["w"])
+            length = length_i + length_j + 2 * rzspec / width * (width + offset) / rsh
 
             # join the two segments and move the joint's capacitors to the ends
             end_i, end_j = nodes_i[1 - slot_i], nodes_j[1 - slot_j]
-            devices[i] = [devices[i][0], end_i, end_j, nodes_i[2], MERGED,
+            devices[i] = [devices[i][0], end_i, end_j, nodes_i[2], model,
                           f"l={length * 1e6:.6g}u", f"w={params_i['w']}"]
             devices[j] = None
             for pair in [p for p in capacitors if node in p]:
@@ -225,7 +234,8 @@ def reduce(source, target, pdk_root):
 
     # join fingers and rhigh segments
     devices = merge_fingers(instances)
-    devices = merge_sections(devices, pairs, set(subckt[2:]), kit_head(pdk_root))
+    heads = {model: kit_head(pdk_root, model) for model in SECTIONS}
+    devices = merge_sections(devices, pairs, set(subckt[2:]), heads)
 
     # drop the smallest capacitors
     kept = {p: c for p, c in pairs.items() if c >= CMIN_F}

@@ -36,7 +36,7 @@ def test_floating_node_series_values(tmp_path):
     assert not any("F" in pair for pair in capacitors)
 
 
-def test_fingers_merge_with_drain_and_source_swapped(tmp_path):
+def test_fingers_merge_and_dummies_go(tmp_path):
     devices, _ = run("fingers.spice", tmp_path)
     assert sorted(devices) == ["X0", "X2"]
     merged = params(devices["X0"])
@@ -60,8 +60,10 @@ def test_sections_join_inside_and_keep_ports(tmp_path):
 
 
 def test_kit_head_matches_model():
-    rzspec, rsh, offset = reduction.kit_head(PDK_ROOT)
-    assert (rzspec, rsh, offset) == (80e-6, 1360, -0.04e-6)
+    assert reduction.kit_head(PDK_ROOT, "rhigh") == (80e-6, 1360, -0.04e-6)
+    assert reduction.kit_head(PDK_ROOT, "rppd") == (35e-6, 260, 0.006e-6)
+    with pytest.raises(reduction.NetlistError):
+        reduction.kit_head(PDK_ROOT, "nokit")
 
 
 def test_joined_section_keeps_resistance(tmp_path):
