@@ -906,3 +906,18 @@ rsil loads heavier in the layout
    most of what the gate nodes' parasitics take. The extracted core reads
    50.86 dB at tt against 50.77 dB on the schematic. The schematic still has
    the single device.
+
+Singular resistor joints at fast and -40 C
+   In the first whole run on the reduced netlist (`.ci/run` of commit
+   3b20e49) the rssi_trim sweep at fast, -40 C and 1.08 V took 1466 s, where
+   the schematic had taken 163 s, and the whole spec check took 45 minutes. In
+   the operating point ngspice found the matrix singular at joints between
+   resistor segments (the rppd segments of the fast-settle resistors and the
+   rhigh sections of the bias lines), fell back to gmin and source stepping,
+   and then factored the matrix about 100 times slower through the
+   transient. The first 4 us of that sweep took 186 s against 11 s on the
+   schematic. The joints touch only resistors and capacitors, which the
+   schematic's single devices keep inside. signoff/atil.toml now sets
+   rshunt=1e12, as signoff/atil_core.toml does, which puts about 1 pA from
+   every node to ground, and the same 4 us take 10 s. Mismatch sample 1 of
+   the duty bench reads 49.8119% with it and 49.8109% without.
