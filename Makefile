@@ -7,17 +7,19 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: check test signoff sim demo layout crossings clean
+.PHONY: check test signoff sim demo layout extract crossings clean
 
-check: layout test signoff
+check: layout extract test signoff
 
-# atil_core from layout/atil_core.tcl, finished with the resistor layers that Magic leaves out,
-# then extracted and reduced for the macro's benches
+# atil_core from layout/atil_core.tcl, finished with the resistor layers that Magic leaves out
 layout:
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/atil_core.tcl > magic.log 2>&1 < /dev/null
 	@grep "atil_core:" build/layout/magic.log
 	$(KLAYOUT_PYTHON) layout/finish.py build/layout/atil_core_magic.gds build/layout/atil_core.gds doc/atil_core_layout.png
+
+# the core's netlist from Magic, matched to its schematic, and reduced for the macro's benches
+extract:
 	signoff extract signoff/atil_core.toml atil_core
 	mkdir -p build/reduced
 	$(PYTHON) -m atil.reduce build/extracted/atil_core.spice build/reduced/atil_core.spice

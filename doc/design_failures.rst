@@ -871,7 +871,10 @@ Extracted core too slow for the macro's rows
    own capacitance to the substrate terminal, so the body nodes' coupling
    leaves in series. The reduced netlist keeps 72% of Magic's capacitance and
    ran the same deck in 72 s. Fingers joined without the rhigh sections still
-   took 102 s against 83 s on the schematic, run one at a time.
+   took 102 s against 83 s on the schematic, run one at a time. With eight
+   runs side by side, a duty mismatch sample took 172 to 183 s on the reduced
+   core and 158 to 163 s on the schematic (probe runs of the deck from the
+   `.ci/run` of commit 383252a).
 
    The sections are a lumped view of the 1000 um bias lines. On the limiter
    deck at tt the 2 mV phase reads -6.054 deg on Magic's netlist, -6.118 deg
