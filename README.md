@@ -19,7 +19,7 @@ The successive-detection limiter follows the receiver of *A 2.4-GHz CMOS Transce
 
 ## Results
 
-The macro's rows simulate atil_core from its layout, with atil_bias, atil_tia, atil_rfb, atil_rssi and atil_top from their schematics, at the kit's tt, slow (ss, 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, 85 C, bcs) corners and in a fixed-seed mismatch run. The core's netlist is Magic's extraction (`signoff extract`), reduced by atil/reduce.py: the resistor-body nodes that touch only capacitors are taken out by Kron reduction, which keeps every capacitance between the remaining nodes, parallel fingers are joined, and the rhigh segments are joined into sections of at most 200 um with their contact heads kept. On the limiter deck at tt the reduction moves the 2 mV phase by 0.06 deg and the flatness by less than 0.001 dB against Magic's own netlist (doc/design_failures.rst). Unless a row says otherwise, every figure below comes from the `.ci/run` of commit 383252a in a clean clone on 8 cores, whose `signoff run signoff/atil.toml` ended SIGNOFF OPEN and writes its table to build/signoff/atil/spec/table.md. signoff's table says "met on the schematic" for these rows, because every block but the core is a schematic.
+The macro's rows simulate atil_core from its layout, with atil_bias, atil_tia, atil_rfb, atil_rssi and atil_top from their schematics, at the kit's tt, slow (ss, 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, 85 C, bcs) corners and in a fixed-seed mismatch run. The core's netlist is Magic's extraction (`signoff extract`), reduced by atil/reduce.py: the resistor-body nodes that touch only capacitors are taken out by Kron reduction, which keeps every capacitance between the remaining nodes, parallel fingers are joined, and the rhigh segments are joined into sections of at most 200 um with their contact heads kept. On the limiter deck at tt the reduction moves the 2 mV phase by 0.06 deg and the flatness by less than 0.001 dB against Magic's own netlist (doc/design_failures.rst). Unless a row says otherwise, every figure below comes from the `.ci/run` of commit 5f2ea00 in a clean clone on 8 cores, which passed. Its `signoff run signoff/atil.toml` ended SIGNOFF OPEN, with only pending rows failing, and writes its table to build/signoff/atil/spec/table.md. The `.ci/run` of commit 383252a gave the same figures to the last printed digit. signoff's table says "met on the schematic" for these rows, because every block but the core is a schematic.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
@@ -62,11 +62,11 @@ The configuration adds rows of its own, from the design review in doc/design_rev
 
 The bias_loops rows break each loop of the bias cell at one gate and combine a voltage and a current injection (Middlebrook's method). They came with a fix: the VCM buffer had 44.5 deg at fast with a 5 kOhm zero resistor, which left its compensation zero in the right half-plane, and has 58.7 deg with 15 kOhm.
 
-The drawn core's own configuration, signoff/atil_core.toml, judges the layout on Magic's own netlist: zero DRC errors in the kit's KLayout deck, an LVS match, and the core row core_gain (48 to 52 dB on the extracted netlist) at 50.86, 50.31 and 50.05 dB at tt, slow and fast in the same `.ci/run`. The core measures 614 um by 257 um (doc/atil_core_layout.png).
+The drawn core's own configuration, signoff/atil_core.toml, judges the layout on Magic's own netlist: zero DRC errors in the kit's KLayout deck, an LVS match, and the core row core_gain (48 to 52 dB on the extracted netlist) at 50.86, 50.31 and 50.05 dB at tt, slow and fast, with SIGNOFF PASS in the same `.ci/run`. signoff/atil_blocks.toml ended SIGNOFF PASS there too. The core measures 614 um by 257 um (doc/atil_core_layout.png).
 
-That `.ci/run` did not pass as a whole. signoff/atil_blocks.toml was then of kind analog, which holds every cell to a layout, and failed both of its rows as not drawn, and the layout fault of signoff/atil_core.toml failed to build, because `make layout` then ran the extraction, whose match refuses the faulty layout. The configuration is now of kind models, like signoff/atil.toml, and the extraction has its own target, `make extract`. Neither change touches a circuit or a bench. The slope_code and intercept_code rows now read their codes from the 18 judging runs of rssi_trimmed instead of three runs of their own at 27 C and 1.2 V, which print the same codes.
+The `.ci/run` of commit 383252a did not pass as a whole. signoff/atil_blocks.toml was of kind analog, which holds every cell to a layout, and failed both of its rows as not drawn, and the layout fault of signoff/atil_core.toml failed to build, because `make layout` then ran the extraction, whose match refuses the faulty layout. The configuration is now of kind models, like signoff/atil.toml, and the extraction has its own target, `make extract`. The slope_code and intercept_code rows now read their codes from the 18 judging runs of rssi_trimmed instead of three runs of their own at 27 C and 1.2 V, which print the same codes.
 
-Two planted faults are caught. tests/faults/stage_half_load.patch (the rppd part of one load resistor of the gain stage drawn at half its length, in the schematic and in the layout table) is caught by gain_typical, which falls to 41.28 dB on the extracted core in the `.ci/run` of commit 383252a. tests/faults/rect_small_wide.patch (the small device of each rectifier's pair b drawn at twice its width) is caught by LVS in signoff/atil_core.toml (`.ci/run` of commit 29bf552). ATIL has no logic, so there is no logic fault and no OpenROAD flow.
+Two planted faults are caught. tests/faults/stage_half_load.patch (the rppd part of one load resistor of the gain stage drawn at half its length, in the schematic and in the layout table) is caught by gain_typical, which falls to 41.28 dB on the extracted core. tests/faults/rect_small_wide.patch (the small device of each rectifier's pair b drawn at twice its width) is caught by LVS in signoff/atil_core.toml, which finds xb2 of every rectifier at W=16 against W=8. Both were caught in the `.ci/run` of commit 5f2ea00. ATIL has no logic, so there is no logic fault and no OpenROAD flow.
 
 The crossings of process, passives, temperature and supply that the locked corners leave out were run with `make crossings` on commit 119fa0d, schematic, and their record is doc/crossings.rst. Every block bench holds at all eleven crossings. The chain gain spans 48.35 to 51.98 dB there, so its margins to the 48 and 52 dB limits are under 0.4 dB on the schematic. The two crossings that a locked corner reaches are rows of their own (gain_slow_hot and gain_fast_low_supply above) and read 50.73 and 49.22 dB on the extracted core.
 
@@ -118,6 +118,6 @@ You need the machine's tools where they lie: ngspice 45, Magic, Netgen, KLayout 
 
 ## Run time
 
-The `.ci/run` of commit 383252a in a clean clone took 40 minutes on 8 cores, against the 30 minutes aimed at. Its `signoff run signoff/atil.toml` took 35.7 minutes for the spec check, with all eight cores busy from start to end. The machine's speed varies over the day: mismatch sample 1 of the duty bench on the schematic core took 127 s in the `.ci/run` of commit cad47ef (25 minutes in all), and the same deck with rshunt added took 158 s in a probe run after the later one, with eight runs side by side. In that probe the reduced extracted core took 172 to 183 s, 8 to 13% more than the schematic.
+The `.ci/run` of commit 5f2ea00 in a clean clone took 33.4 minutes on 8 cores, against the 30 minutes aimed at. Its `signoff run signoff/atil.toml` took 32.4 minutes for the spec check, with all eight cores busy from start to end and 15,460 s of runs in all (the sum of each run's time from its first file to its last). The `.ci/run` of commit 383252a took 40 minutes, with three more trim runs. The machine's speed varies over the day: mismatch sample 1 of the duty bench on the schematic core took 127 s in the `.ci/run` of commit cad47ef (25 minutes in all), and the same deck with rshunt added took 158 s in a probe run after the later one, with eight runs side by side. In that probe the reduced extracted core took 172 to 183 s, 8 to 13% more than the schematic.
 
 The configurations run side by side, so signoff/atil_blocks.toml (2 minutes) and signoff/atil_core.toml (about a minute) take cores from the macro's run only while they last. The duty (30 samples), rssi_mismatch (10 samples) and rssi_trim (18 runs) benches take 80% of the time. The trim bench keeps its ngspice runs in build/cache/ngspice under a digest of the deck and of every file it reads (netlist, fixtures, the kit's models, the OSDI models and ngspice), so the judging conditions of a corner share one trim at 27 C and 1.2 V, and runs that need the same result wait for the first. `make clean` removes the kept runs.
