@@ -906,9 +906,10 @@ rsil loads heavier in the layout
    then 1243 Ohm against 1135 Ohm for the schematic's single device. LVS does
    not compare resistor bodies. The heads add 1.6% to each load, which by gain in
    proportion to the load is about 0.7 dB over five stages, and that makes up
-   most of what the gate nodes' parasitics take. The extracted core reads
-   50.86 dB at tt against 50.77 dB on the schematic. The schematic still has
-   the single device.
+   most of what the gate nodes' parasitics take. The chain gain reads
+   50.86 dB at tt on the extracted core (`.ci/run` of commit 5f2ea00) against
+   50.77 dB on the schematic (`.ci/run` of commit 29bf552). The schematic
+   still has the single device.
 
 Singular resistor joints at fast and -40 C
    In the first whole run on the reduced netlist (`.ci/run` of commit
@@ -918,9 +919,24 @@ Singular resistor joints at fast and -40 C
    resistor segments (the rppd segments of the fast-settle resistors and the
    rhigh sections of the bias lines), fell back to gmin and source stepping,
    and then factored the matrix about 100 times slower through the
-   transient. The first 4 us of that sweep took 186 s against 11 s on the
-   schematic. The joints touch only resistors and capacitors, which the
+   transient. In probe runs of that deck, the first 4 us took 186 s on the
+   reduced core against 11 s on the schematic. The joints touch only resistors and capacitors, which the
    schematic's single devices keep inside. signoff/atil.toml now sets
    rshunt=1e12, as signoff/atil_core.toml does, which puts about 1 pA from
    every node to ground, and the same 4 us take 10 s. Mismatch sample 1 of
    the duty bench reads 49.8119% with it and 49.8109% without.
+
+Extraction in the layout build
+   In the `.ci/run` of commit 383252a the LVS fault of signoff/atil_core.toml
+   failed to build, which counts as not caught. `make layout` then also ran
+   `signoff extract`, whose match refuses the deliberately wrong layout. The
+   extraction and reduction now have their own target, `make extract`, which
+   `make check` and the stage fault's build run after `make layout`. The LVS
+   fault was caught in the `.ci/run` of commit 5f2ea00.
+
+Block configuration held to a layout
+   In the same run signoff/atil_blocks.toml, then of kind analog, failed
+   tap_spacing and stage_gm_id as not drawn, because kind analog holds every
+   cell to a layout. The configuration is now of kind models, like
+   signoff/atil.toml, and ended SIGNOFF PASS in the `.ci/run` of commit
+   5f2ea00 (schematic).

@@ -60,7 +60,7 @@ The configuration adds rows of its own, from the design review in doc/design_rev
 | gain_slow_hot (slow at 85 C) | 48 to 52 dB | | 50.73 dB | | gain | met |
 | gain_fast_low_supply (fast at 1.08 V) | 48 to 52 dB | | | 49.22 dB | gain | met |
 
-The bias_loops rows break each loop of the bias cell at one gate and combine a voltage and a current injection (Middlebrook's method). They came with a fix: the VCM buffer had 44.5 deg at fast with a 5 kOhm zero resistor, which left its compensation zero in the right half-plane, and has 58.7 deg with 15 kOhm.
+The bias_loops rows break each loop of the bias cell at one gate and combine a voltage and a current injection (Middlebrook's method). They came with a fix: the VCM buffer had 44.5 deg at fast with a 5 kOhm zero resistor, which left its compensation zero in the right half-plane (`signoff sim` of bias_loops on commit c64bb98, schematic), and has 58.7 deg with 15 kOhm.
 
 The drawn core's own configuration, signoff/atil_core.toml, judges the layout on Magic's own netlist: zero DRC errors in the kit's KLayout deck, an LVS match, and the core row core_gain (48 to 52 dB on the extracted netlist) at 50.86, 50.31 and 50.05 dB at tt, slow and fast, with SIGNOFF PASS in the same `.ci/run`. signoff/atil_blocks.toml ended SIGNOFF PASS there too. The core measures 614 um by 257 um (doc/atil_core_layout.png).
 
