@@ -9,8 +9,9 @@ ATIL output duty cycle at 5 mV
 
 * 5 mV from the operating point
 * The couplings hold the previous stages' offsets at the operating point, but in
-* steady state they hold the mean of each clipped waveform. Run 45 us, three
-* coupling time constants of the slow corner, before the four measured periods.
+* steady state they hold the mean of each clipped waveform. The samples run at tt
+* alone, where a coupling's time constant is about 9.6 us, so 20 us (two time
+* constants) of settling come before the four measured periods.
 vamp AMP 0 5m
 ven ENS 0 {vdd}
 
@@ -18,7 +19,7 @@ ven ENS 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 save outp outn
-tran 10n 47.5u 45u 10n
+tran 10n 22.5u 20u 10n
 let vout = v(outp) - v(outn)
 wrdata duty.txt vout
 .endc

@@ -526,6 +526,18 @@ Drift read before the RSSI settled
    to the next on a 5 dB sweep step and 5.2 mV on the 100 mV trim reading
    (rssi_trim at tt, schematic), which the trimmed rows include.
 
+Duty settling shortened to 20 us
+   The duty bench now settles for 20 us in place of 45 us before its four
+   measured periods, because its samples run at tt alone, where a coupling's
+   time constant is about 9.6 us. Mismatch samples 1 and 2 at tt read
+   49.8591% and 50.0079% with 45 us and 49.9144% and 50.0241% with 20 us, a
+   shift of 0.055 and 0.016 points against the 45 to 55% limits (extracted
+   core, probe runs on branch records: `signoff sim signoff/atil.toml duty
+   --corner tt --samples 2 -j 2` with the 20 us deck, and the same command on
+   a scratch configuration under build/ with the 45 us deck of commit
+   8c453b3). A sample took 103 to 109 s in place of 211 to 223 s, two runs
+   side by side on the shared machine.
+
 Open failures
 -------------
 
