@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: check test signoff sim demo layout extract crossings clean
+.PHONY: check test signoff records sim demo layout extract crossings clean
 
 check: layout extract test signoff
 
@@ -42,6 +42,16 @@ signoff:
 	  test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	echo "make: still open (signoff/pending):"; cat signoff/pending; exit $$status
+
+# The long records, outside CI: over an hour of runs. The page is written from the
+# run's table even when records fail, and the target then exits with signoff's status.
+records:
+	@mkdir -p build/logs
+	@rm -f build/signoff/atil_records/spec/table.md build/logs/atil_records.status
+	@commit=$$($(PYTHON) -m atil.records commit) || exit 1; \
+	{ signoff run records/atil_records.toml; echo $$? > build/logs/atil_records.status; } 2>&1 | tee build/logs/atil_records.log; \
+	$(PYTHON) -m atil.records write --commit "$$commit" || exit 1; \
+	status=$$(cat build/logs/atil_records.status 2>/dev/null); exit $${status:-1}
 
 # one bench at one corner while designing: make sim BENCH=gain CORNER=tt
 sim:

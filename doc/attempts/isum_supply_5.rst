@@ -1,0 +1,9 @@
+isum_supply, attempt 5: large side's cascodes 8 um long, four times as wide
+==========================================================================
+
+:Row: isum_supply, at most 0.1 uA of zero-input rectifier current over 1.08 to 1.32 V at tt
+:Change: the cascodes of each rectifier's large side 8 um long at four times the width
+:Figure: 0.105 uA, against 0.156 uA without the change
+:Run: isum bench at tt, commit 119fa0d (the cascoded chain), schematic
+:Outcome: still above 0.1 uA, not in the circuit, because it multiplies the rectifiers' largest devices in the drawn core
+:Recorded in: doc/design_failures.rst, "Rectifier quiescent current follows the supply", and signoff/pending

@@ -1,0 +1,9 @@
+rssi_temp_drift, attempt 5: temperature term of eleven half units
+=================================================================
+
+:Row: rssi_temp_drift, at most 0.5 dB RSSI change at 1 to 100 mV from 27 C to -40 C and to 85 C, codes fixed at slope 16 and intercept 32
+:Change: the temperature term as eleven single-finger half units
+:Figure: 0.92 dB, because the single-finger half unit's current falls short of half the two-finger unit's
+:Run: rssi_drift bench at tt with its earlier 2.5 us steps, figure the largest change at 1 to 100 mV, schematic (the record names no commit)
+:Outcome: not in the circuit
+:Recorded in: doc/design_failures.rst, "Temperature drift left by the chain gain", and signoff/pending
