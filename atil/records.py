@@ -12,7 +12,7 @@ RUN = "build/signoff/atil_records"
 LOG = "build/logs/atil_records.log"
 OUT = "doc/records.md"
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-VERDICT = re.compile(r"SIGNOFF (PASS|OPEN|FAIL|PARTIAL) (\S+)[ :]")
+VERDICT = re.compile(r"SIGNOFF (PASS|OPEN|FAIL|PARTIAL) ([\w.+-]+)(?::| \(not signed off\):)")
 
 
 class RecordsError(ValueError):

@@ -85,6 +85,9 @@ def test_verdict_must_name_the_configuration(tmp_path):
     assert records.verdict(os.path.join(CASES, "run.log"), "config").startswith("SIGNOFF OPEN config ")
     with pytest.raises(RecordsError, match="no verdict on config"):
         records.verdict(os.path.join(CASES, "other.log"), "config")
+    passed = tmp_path / "passed.log"
+    passed.write_text("SIGNOFF PASS config: 5 passed\n")
+    assert records.verdict(str(passed), "config") == "SIGNOFF PASS config: 5 passed"
     cut = tmp_path / "cut.log"
     cut.write_text("OPEN  spec         1 of 3 items passed, 3812 s\n")
     with pytest.raises(RecordsError, match="no SIGNOFF verdict"):
