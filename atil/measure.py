@@ -77,6 +77,43 @@ def window_mean(t, y, t_start, t_stop):
     return float(np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)) / (t_stop - t_start))
 
 
+def level_means(t, y, ends, width=1e-6):
+    """Mean of y over the last `width` seconds before each level end."""
+    ends = list(ends)
+    if not ends:
+        raise MeasureError("no levels to read")
+    return [window_mean(t, y, end - width, end) for end in ends]
+
+
+def level_offsets(t, y, reference, ends, width=1e-6):
+    """Mean of y - reference over the last `width` seconds before each level end."""
+    t, y = _check_trace(t, y)
+    _, reference = _check_trace(t, reference)
+    return level_means(t, y - reference, ends, width)
+
+
+def settle_differences(t, y, starts, short, long, width=1e-6):
+    """Reading of each level cut at its short length minus its reading at its long length.
+
+    Level k starts at starts[k]. Each reading is the mean over the last `width`
+    seconds, so a negative difference is a short reading below the settled one.
+    """
+    if not len(starts) == len(short) == len(long):
+        raise MeasureError("starts and lengths of the levels do not pair up")
+    for cut, full in zip(short, long):
+        if not width <= cut <= full:
+            raise MeasureError(f"level cut at {cut:g} s, not within {width:g} s and its {full:g} s")
+    cut = level_means(t, y, [start + length for start, length in zip(starts, short)], width)
+    settled = level_means(t, y, [start + length for start, length in zip(starts, long)], width)
+    return [a - b for a, b in zip(cut, settled)]
+
+
+def largest_magnitude(values):
+    """The largest |value|, which fails on a missing or non-finite value."""
+    value, _ = worst(values, 0.0)
+    return abs(value)
+
+
 def crossings(t, y, level=0.0):
     """Interpolated times where y crosses level, with the sign of each edge."""
     t, y = _check_trace(t, y)

@@ -13,24 +13,36 @@ SLOPE_CODE = 16
 INTERCEPT_CODE = 32
 GAIN_MV = 0.1
 GAIN_S = 4e-6
-STEP_S = 6e-6
 LEVELS_MV = [1.0, 3.0, 10.0, 30.0, 100.0]
+# Each RSSI level is held until its last 1 us reads within 0.6 mV of the
+# settled RSSI at slow (rssi_long at slow, doc/design_failures.rst, "Trim and
+# benches"). The steps are 10 dB, and the first follows 4 us of the gain level.
+LEVEL_S = (6e-6,) * len(LEVELS_MV)
+WINDOW_S = 1e-6
 TEMPERATURES = [-40, 85]
 
 
-def pwl():
+def level_ends(lengths_s=LEVEL_S):
+    """End of each RSSI level, after the gain level."""
+    if len(lengths_s) != len(LEVELS_MV):
+        raise ValueError("every RSSI level needs one length")
+    return list(GAIN_S + np.cumsum(lengths_s))
+
+
+def pwl(lengths_s=LEVEL_S):
     """Time and level pairs: the gain level first, then each RSSI level."""
     points = [(0.0, GAIN_MV), (GAIN_S, GAIN_MV)]
-    for k, level in enumerate(LEVELS_MV):
-        start = GAIN_S + k * STEP_S
-        points += [(start + 1e-9, level), (start + STEP_S, level)]
+    start = GAIN_S
+    for level, stop in zip(LEVELS_MV, level_ends(lengths_s)):
+        points += [(start + 1e-9, level), (stop, level)]
+        start = stop
     return points
 
 
-def deck(header, netlist):
+def deck(header, netlist, lengths_s=LEVEL_S):
     """One continuous run of the gain level and the RSSI levels."""
-    points = " ".join(f"{t:.9g} {level * 1e-3:.6g}" for t, level in pwl())
-    stop = GAIN_S + len(LEVELS_MV) * STEP_S
+    points = " ".join(f"{t:.9g} {level * 1e-3:.6g}" for t, level in pwl(lengths_s))
+    stop = level_ends(lengths_s)[-1]
     includes = "\n".join(f".include {os.path.join(spice.ROOT, f)}" for f in spice.TOP_FILES)
     return f"""ATIL RSSI drift run
 {header}
@@ -56,14 +68,10 @@ def readings(table):
     out = table["v(outp)"] - table["v(outn)"]
     amplitude, _ = measure.fundamental(time, out, GAIN_S - 2e-6, GAIN_S)
     gain_db = measure.db20(amplitude / (GAIN_MV * 1e-3))
-    rssi, error = [], []
-    for k in range(len(LEVELS_MV)):
-        stop = GAIN_S + (k + 1) * STEP_S
-        window = (stop - 1e-6, stop)
-        rssi.append(measure.window_mean(time, table["v(rssi)"], *window))
-        sense = measure.window_mean(time, table["v(xdut.xrssi.sense)"], *window)
-        reference = measure.window_mean(time, table["v(xdut.xrssi.vref)"], *window)
-        error.append(sense - reference)
+    ends = level_ends()
+    rssi = measure.level_means(time, table["v(rssi)"], ends, WINDOW_S)
+    error = measure.level_offsets(time, table["v(xdut.xrssi.sense)"], table["v(xdut.xrssi.vref)"],
+                                  ends, WINDOW_S)
     return gain_db, np.array(rssi), np.array(error)
 
 

@@ -22,11 +22,11 @@ F = 2e6
 
 def table(gain_db, rssi, error_v):
     """A run with a known chain gain, RSSI levels and summing-node error."""
-    stop = rssi_drift.GAIN_S + len(rssi_drift.LEVELS_MV) * rssi_drift.STEP_S
-    t = np.linspace(0, stop, 40001)
+    ends = rssi_drift.level_ends()
+    t = np.linspace(0, ends[-1], 40001)
     amplitude = rssi_drift.GAIN_MV * 1e-3 * 10 ** (gain_db / 20)
     out = amplitude * np.sin(2 * np.pi * F * t)
-    step = np.clip(((t - rssi_drift.GAIN_S) // rssi_drift.STEP_S).astype(int), 0, len(rssi) - 1)
+    step = np.minimum(np.searchsorted(ends, t), len(rssi) - 1)
     reference = np.full_like(t, 0.63)
     return {
         "time": t,
@@ -46,7 +46,17 @@ def test_deck_codes_and_levels():
     levels = [float(x) for x in pwl[1::2]]
     assert levels[:2] == [0.0001, 0.0001]
     assert levels[2::2] == pytest.approx([x * 1e-3 for x in rssi_drift.LEVELS_MV])
-    assert "tran 20n 3.4e-05 0 20n" in deck
+    assert f"tran 20n {rssi_drift.level_ends()[-1]:.9g} 0 20n" in deck
+
+
+def test_deck_level_lengths():
+    deck = rssi_drift.deck(HEADER, "/tmp/cells.spice", (20e-6,) * len(rssi_drift.LEVELS_MV))
+    pwl = [float(x) for x in deck[deck.index("PWL(") + 4:deck.index(")", deck.index("PWL("))].split()]
+    assert pwl[0::2][-1] == pytest.approx(rssi_drift.GAIN_S + 100e-6)
+    assert pwl[0::2][3] == pytest.approx(rssi_drift.GAIN_S + 20e-6)
+    assert "tran 20n 0.000104 0 20n" in deck
+    with pytest.raises(ValueError):
+        rssi_drift.deck(HEADER, "/tmp/cells.spice", (20e-6,))
 
 
 def test_readings_known_answer():

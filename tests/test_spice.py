@@ -33,14 +33,28 @@ def test_header_at_needs_both_lines():
 
 
 def test_trim_deck_levels_and_codes():
-    deck = rssi_trim.deck(HEADER, "/tmp/cells.spice", [3.0, 100.0], 24, 25)
+    deck = rssi_trim.deck(HEADER, "/tmp/cells.spice", [3.0, 100.0], (7e-6, 5e-6), 24, 25)
     assert deck.startswith("ATIL RSSI sweep\n")
     assert ".param intcode=25 slpcode=24 phase=0" in deck
     pwl = deck[deck.index("PWL(") + 4:deck.index(")", deck.index("PWL("))].split()
-    # time and level pairs: 3 mV for the first 4 us, then 100 mV
-    assert pwl[:4] == ["0", "0.003", "4e-06", "0.003"]
-    assert pwl[5] == "0.1" and float(pwl[6]) == pytest.approx(8e-6)
-    assert "tran 10n 8e-06 0 10n" in deck
+    # time and level pairs: 3 mV for the first 7 us, then 100 mV for 5 us
+    assert pwl[:4] == ["0", "0.003", "7e-06", "0.003"]
+    assert float(pwl[4]) == pytest.approx(7.001e-6) and pwl[5] == "0.1"
+    assert float(pwl[6]) == pytest.approx(12e-6) and pwl[7] == "0.1"
+    assert "tran 10n 1.2e-05 0 10n" in deck
+    assert "save rssi\n" in deck and "wrdata rssi.txt v(rssi)\n" in deck
+
+
+def test_sweep_deck_saves_the_summing_node():
+    deck = rssi_trim.deck(HEADER, "/tmp/cells.spice", [1.0], (6e-6,), 16, 32, "sweep.txt",
+                          rssi_trim.ISUM_PROBES)
+    assert "save rssi xdut.xrssi.sense xdut.xrssi.vref\n" in deck
+    assert "wrdata sweep.txt v(rssi) v(xdut.xrssi.sense) v(xdut.xrssi.vref)\n" in deck
+
+
+def test_deck_needs_a_length_for_every_level():
+    with pytest.raises(ValueError):
+        rssi_trim.deck(HEADER, "/tmp/cells.spice", [3.0, 100.0], (6e-6,), 16, 32)
 
 
 def test_sweep_levels():

@@ -1,0 +1,155 @@
+"""Tests of the level readings and the settling comparison."""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+from atil import measure, spice
+from atil.measure import MeasureError
+
+sys.path.insert(0, os.path.join(spice.ROOT, "benches"))
+import rssi_long  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+SENSE, VREF = "v(xdut.xrssi.sense)", "v(xdut.xrssi.vref)"
+
+
+def case(name, columns=("time", "v(rssi)")):
+    return measure.load_wrdata(os.path.join(CASES, name), list(columns))
+
+
+def settling(levels, tau, length, points=200001):
+    """Exponential settling onto each level, from the level before it."""
+    t = np.linspace(0, len(levels) * length, points)
+    step = np.minimum((t // length).astype(int), len(levels) - 1)
+    previous = np.where(step > 0, np.array(levels)[np.maximum(step - 1, 0)], 0.1)
+    target = np.array(levels)[step]
+    return t, target + (previous - target) * np.exp(-(t - step * length) / tau)
+
+
+def tail(step, cut, tau):
+    """Mean of step exp(-t/tau) over the 1 us before cut."""
+    return step * tau / 1e-6 * (np.exp(-(cut - 1e-6) / tau) - np.exp(-cut / tau))
+
+
+def test_level_means_known_answer():
+    table = case("rssi_levels.txt")
+    print("settle: level means of a written two-level run")
+    means = measure.level_means(table["time"], table["v(rssi)"], [2e-6, 5e-6], 1e-6)
+    assert means == pytest.approx([0.40, 0.65], abs=1e-9)
+
+
+def test_level_means_other_width():
+    table = case("rssi_levels.txt")
+    means = measure.level_means(table["time"], table["v(rssi)"], [5e-6], 0.5e-6)
+    assert means == pytest.approx([0.675], abs=1e-9)
+
+
+def test_level_offsets_sign():
+    table = case("rssi_levels.txt", ("time", SENSE, VREF))
+    offsets = measure.level_offsets(table["time"], table[SENSE], table[VREF], [2e-6, 5e-6], 1e-6)
+    assert offsets == pytest.approx([0.002, -0.003], abs=1e-9)
+    swapped = measure.level_offsets(table["time"], table[VREF], table[SENSE], [2e-6, 5e-6], 1e-6)
+    assert swapped == pytest.approx([-0.002, 0.003], abs=1e-9)
+
+
+def test_level_means_need_a_level():
+    table = case("rssi_levels.txt")
+    with pytest.raises(MeasureError):
+        measure.level_means(table["time"], table["v(rssi)"], [], 1e-6)
+
+
+def test_level_past_the_run_fails():
+    table = case("rssi_levels.txt")
+    with pytest.raises(MeasureError):
+        measure.level_means(table["time"], table["v(rssi)"], [2e-6, 6e-6], 1e-6)
+
+
+def test_offsets_need_equal_traces():
+    table = case("rssi_levels.txt", ("time", SENSE, VREF))
+    with pytest.raises(MeasureError):
+        measure.level_offsets(table["time"], table[SENSE], table[VREF][:-1], [2e-6], 1e-6)
+
+
+def test_garbled_and_missing_columns_fail():
+    with pytest.raises(MeasureError):
+        case("rssi_levels_garbled.txt")
+    with pytest.raises(MeasureError):
+        case("rssi_levels_no_sense.txt", ("time", SENSE, VREF))
+    with pytest.raises(MeasureError):
+        case("no_such_run.txt")
+
+
+def test_largest_magnitude_in_both_orders():
+    assert measure.largest_magnitude([0.002, -0.003]) == pytest.approx(0.003)
+    assert measure.largest_magnitude([-0.003, 0.002]) == pytest.approx(0.003)
+    assert measure.largest_magnitude([0.004, -0.001]) == pytest.approx(0.004)
+    assert measure.largest_magnitude([-0.001, 0.004]) == pytest.approx(0.004)
+
+
+def test_largest_magnitude_rejects_missing_values():
+    with pytest.raises(MeasureError):
+        measure.largest_magnitude([])
+    with pytest.raises(MeasureError):
+        measure.largest_magnitude([0.001, float("nan")])
+    with pytest.raises(MeasureError):
+        measure.largest_magnitude([None, 0.001])
+
+
+def test_settle_differences_known_answer():
+    table = case("rssi_long_levels.txt")
+    print("settle: short against long readings of a written run")
+    differences = measure.settle_differences(table["time"], table["v(rssi)"], [0.0, 6e-6],
+                                             [3e-6, 3e-6], [6e-6, 6e-6], 1e-6)
+    assert differences == pytest.approx([-0.010, 0.005], abs=1e-9)
+
+
+def test_settle_differences_of_exponentials():
+    tau, length = 1e-6, 20e-6
+    t, y = settling([0.35, 0.65], tau, length)
+    differences = measure.settle_differences(t, y, [0.0, length], [4e-6, 5e-6], [length, length])
+    assert differences[0] == pytest.approx(tail(0.1 - 0.35, 4e-6, tau), rel=1e-3)
+    assert differences[1] == pytest.approx(tail(0.35 - 0.65, 5e-6, tau), rel=1e-3)
+    assert differences[0] < 0 and differences[1] < 0
+
+
+def test_settle_differences_reject_bad_lengths():
+    table = case("rssi_long_levels.txt")
+    time, rssi = table["time"], table["v(rssi)"]
+    with pytest.raises(MeasureError):
+        measure.settle_differences(time, rssi, [0.0, 6e-6], [3e-6], [6e-6, 6e-6])
+    with pytest.raises(MeasureError):
+        measure.settle_differences(time, rssi, [0.0], [7e-6], [6e-6])
+    with pytest.raises(MeasureError):
+        measure.settle_differences(time, rssi, [0.0], [0.5e-6], [6e-6])
+
+
+def test_long_bench_compare(monkeypatch):
+    monkeypatch.setattr(rssi_long, "LONG_LEVEL_S", 6e-6)
+    monkeypatch.setattr(rssi_long, "TAIL_S", 2e-6)
+    table = case("rssi_long_levels.txt")
+    print("settle: the long bench's comparison on a written run")
+    differences, tails = rssi_long.compare(table["time"], table["v(rssi)"], (3e-6, 3e-6))
+    assert differences == pytest.approx([-0.010, 0.005], abs=1e-9)
+
+    # readings 2 us before each long level's end: 0.52 and 0.43
+    assert tails == pytest.approx([0.0, -0.005], abs=1e-9)
+
+
+def test_long_bench_compare_with_offset(monkeypatch):
+    monkeypatch.setattr(rssi_long, "LONG_LEVEL_S", 20e-6)
+    tau = 0.8e-6
+    t, y = settling([0.5, 0.3], tau, 20e-6)
+    time, rssi = np.concatenate(([0.0], t + 4e-6)), np.concatenate(([0.1], y))
+    differences, tails = rssi_long.compare(time, rssi, (5e-6, 6e-6), 4e-6)
+    assert differences[0] == pytest.approx(tail(0.1 - 0.5, 5e-6, tau), rel=1e-3)
+    assert differences[1] == pytest.approx(tail(0.5 - 0.3, 6e-6, tau), rel=1e-3)
+    assert differences[0] < 0 < differences[1]
+    assert max(abs(x) for x in tails) < 1e-6
+
+
+def test_long_levels_cover_the_bench_lengths(monkeypatch):
+    monkeypatch.setattr(rssi_long, "LONG_LEVEL_S", 20e-6)
+    assert rssi_long.long_lengths((6e-6, 25e-6)) == (20e-6, 25e-6)
