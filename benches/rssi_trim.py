@@ -14,15 +14,17 @@ TRIM_MV = (trim.LOW_INPUT * 1e3, trim.HIGH_INPUT * 1e3)
 SWEEP_MV = tuple(1.0 * 10 ** (db / 20) for db in range(0, 41, 5))
 
 # Each level is held until its last 1 us reads within 0.5 mV of the settled
-# RSSI at slow, codes 16 and 32, which leaves 0.1 mV to the 0.6 mV allowed
-# (rssi_long at slow, doc/design_failures.rst, "Trim and benches"). The trim's
-# first level starts from the operating point with no signal, and its 100 mV
-# level is a 30 dB step. At -40 C the sweep's 30 dB level settles with a time
-# constant of about 1.6 us, against 0.7 us at the other levels.
+# RSSI at slow, which leaves 0.1 mV to the 0.6 mV allowed (rssi_long at slow,
+# doc/design_failures.rst, "Trim and benches"). The trim's first level starts
+# from the operating point with no signal, and its 100 mV level is a 30 dB
+# step. At slow, -40 C and 1.08 V the RSSI settles with a time constant of
+# about 1.6 us where it reads near 0.66 V, against 0.7 us elsewhere, and the
+# trimmed part reads there between its 30 dB and 35 dB levels.
 TRIM_LEVEL_S = (6e-6, 6.75e-6)
 SWEEP_STEP_S = 6e-6
-SWEEP_30DB_S = 9.25e-6
-SWEEP_LEVEL_S = tuple(SWEEP_30DB_S if round(20 * np.log10(level)) == 30 else SWEEP_STEP_S
+SWEEP_SLOW_S = 9.5e-6
+SWEEP_SLOW_DB = (30, 35)
+SWEEP_LEVEL_S = tuple(SWEEP_SLOW_S if round(20 * np.log10(level)) in SWEEP_SLOW_DB else SWEEP_STEP_S
                       for level in SWEEP_MV)
 WINDOW_S = 1e-6
 ISUM_PROBES = ("xdut.xrssi.sense", "xdut.xrssi.vref")
