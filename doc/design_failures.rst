@@ -521,10 +521,80 @@ Drift read before the RSSI settled
    against 0.3 dB at its neighbours (whole run of commit 8d55b62). Each level
    is now held for 6 us. At tt and slow the largest RSSI change then reads
    0.55 and 0.67 dB, against 0.69 and 1.62 dB with the short steps
-   (rssi_drift, commit 119fa0d, schematic). The trim bench holds 4 us a step,
-   where the mean over the last 1 us still rises about 0.8 mV from one window
-   to the next on a 5 dB sweep step and 5.2 mV on the 100 mV trim reading
-   (rssi_trim at tt, schematic), which the trimmed rows include.
+   (rssi_drift, commit 119fa0d, schematic). The trim bench then held 4 us a
+   step, where the mean over the last 1 us still rose about 0.8 mV from one
+   window to the next on a 5 dB sweep step and 5.2 mV on the 100 mV trim
+   reading (rssi_trim at tt, schematic). The next note gives the level lengths
+   that both benches use now.
+
+Trim and sweep read before the RSSI settled
+   Each RSSI reading is the mean over the last 1 us of its level, and it
+   stands for what a production tester reads, so it must have settled. The
+   trim bench held every level for 4 us. In a probe run of rssi_long with
+   30 us levels (branch settle, slow, extracted core, codes 16 and 32), the
+   reading 4 us into a level was 1.8 to 3.4 mV below its settled value on the
+   5 dB sweep steps and 12.9 mV below on the 30 dB level. The levels that start
+   from the operating point with no signal read 5.2 mV low (the sweep's 1 mV)
+   and 8.0 mV low (the trim's 3 mV), and the trim's 100 mV level 11.7 mV low. Each level now lasts until its reading
+   is within 0.5 mV of settled at slow, which leaves 0.1 mV of the 0.6 mV
+   (0.05 dB) allowed.
+
+   =========================  ===========================  ======================
+   run                        levels                       length of a level
+   =========================  ===========================  ======================
+   trim reading, 27 C, 1.2 V  3 mV from the operating      6 us, then 6.75 us
+                              point, then 100 mV
+   trimmed sweep              1 to 100 mV in 5 dB steps    6 us, 9.5 us at 30 dB
+                                                           and 35 dB
+   drift bench                1, 3, 10, 30 and 100 mV,     6 us, 10.5 us at 30 mV
+                              after 4 us at 0.1 mV
+   =========================  ===========================  ======================
+
+   At slow, -40 C and 1.08 V the RSSI settles with a time constant of about
+   1.6 us where it reads near 0.66 V, against about 0.7 us at other levels.
+   The slow part follows the RSSI's own level, not the input's. At codes 16
+   and 32 it falls on the 30 dB level (0.667 V) and the drift bench's 30 mV
+   level (0.661 V). With the codes that the trim sets there (9 and 48) it falls
+   on the 35 dB level (0.660 V), whose reading still rose 1.15 mV in the last
+   0.5 us of a 6 us level and 0.13 mV with 9.5 us (rssi_trim at slow, -40 C
+   and 1.08 V, branch settle, extracted core). It therefore lies in the
+   amplifier or its feedback network. Its cause was not traced, so both
+   levels are held longer.
+
+   The rssi_long bench records the comparison. It runs the level sequences of
+   rssi_trim and of the drift bench at codes 16 and 32 with every level held
+   for 20 us, and prints for every level the reading at the bench's own length
+   minus the reading at 20 us, the largest magnitude over rssi_trim's levels
+   (settle_err_mv) and over the drift bench's (drift_settle_err_mv), and
+   long_tail_mv, the largest change of a reading over the last 5 us of a long
+   level. You run it with a configuration that includes signoff/atil.toml and
+   adds the bench (command "python3 benches/rssi_long.py", the cells of
+   rssi_trim), for example::
+
+      signoff sim build/probe/long.toml rssi_long --corner slow -j 1 --out build/signoff/long
+
+   On the extracted core at commit 7895608 of branch settle it printed the
+   figures below in 29 minutes. A negative difference is a reading below the
+   settled one. The final design's figure comes from `make records`.
+
+   ===================================  ==========================================
+   run                                  reading at its length minus at 20 us
+   ===================================  ==========================================
+   trim reading, 3 mV and 100 mV        -0.456 and -0.352 mV
+   sweep, 0 to 20 dB                    -0.307, -0.099, -0.105, -0.121, -0.153 mV
+   sweep, 25 to 40 dB                   -0.387, -0.387, -0.027, -0.158 mV
+   drift, 1, 3, 10, 30 and 100 mV       -0.260, -0.199, -0.290, -0.435, -0.340 mV
+   settle_err_mv                        0.456 mV
+   drift_settle_err_mv                  0.435 mV
+   long_tail_mv                         0.034 mV
+   ===================================  ==========================================
+
+Judging runs shared one trim
+   The trim bench kept its ngspice runs under build/cache/ngspice, keyed by a
+   digest of the deck and of every file it read, so the six judging runs of a
+   corner shared one set of trim readings at 27 C and 1.2 V. Benches share no
+   results and write no cache, so the kept runs are gone, and every judging
+   run of rssi_trim takes its own trim readings and its own sweep.
 
 Open failures
 -------------
