@@ -15,7 +15,7 @@ import rssi_trim  # noqa: E402
 SLOPE_CODE = 16
 INTERCEPT_CODE = 32
 LONG_LEVEL_S = 20e-6
-# The long level's own settling is its last reading against the reading 5 us earlier.
+# A long level's own settling is its last reading against the reading 5 us earlier.
 TAIL_S = 5e-6
 WINDOW_S = 1e-6
 
@@ -75,7 +75,7 @@ def main():
         header = handle.read()
     spice.write_spiceinit(folder)
 
-    # rssi_trim's sequences, then the drift bench's
+    # run rssi_trim's sequences, then the drift bench's
     trim_names, (trim_diff, trim_tail) = trim_sequence(folder, header, netlist)
     sweep_names, (sweep_diff, sweep_tail) = sweep_sequence(folder, header, netlist)
     drift_names, (drift_diff, drift_tail) = drift_sequence(folder, header, netlist)

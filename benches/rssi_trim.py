@@ -121,7 +121,7 @@ def main(argv=None):
     trim_header = spice.header_at(header, temp=27, vdd=1.2)
     count = [0]
 
-    # trim at 27 C and 1.2 V
+    # trim at 27 C and 1.2 V, each reading its own run
     def read(slope_code, intercept_code):
         count[0] += 1
         print(f"rssi_trim: trim reading {count[0]} at slope {slope_code}, intercept {intercept_code}",
