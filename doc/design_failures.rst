@@ -535,9 +535,9 @@ Trim and sweep read before the RSSI settled
    reading 4 us into a level was 1.8 to 3.4 mV below its settled value on the
    5 dB sweep steps and 12.9 mV below on the 30 dB level. The levels that start
    from the operating point with no signal read 5.2 mV low (the sweep's 1 mV)
-   and 8.0 mV low (the trim's 3 mV), and the trim's 100 mV level 11.7 mV low. Each level now lasts until its reading
-   is within 0.5 mV of settled at slow, which leaves 0.1 mV of the 0.6 mV
-   (0.05 dB) allowed.
+   and 8.0 mV low (the trim's 3 mV), and the trim's 100 mV level 11.7 mV low.
+   Each level now lasts until its reading is within 0.5 mV of settled at slow,
+   which leaves 0.1 mV of the 0.6 mV (0.05 dB) allowed.
 
    =========================  ===========================  ======================
    run                        levels                       length of a level
@@ -556,10 +556,18 @@ Trim and sweep read before the RSSI settled
    and 32 it falls on the 30 dB level (0.667 V) and the drift bench's 30 mV
    level (0.661 V). With the codes that the trim sets there (9 and 48) it falls
    on the 35 dB level (0.660 V), whose reading still rose 1.15 mV in the last
-   0.5 us of a 6 us level and 0.13 mV with 9.5 us (rssi_trim at slow, -40 C
-   and 1.08 V, branch settle, extracted core). It therefore lies in the
+   0.5 us of a 6 us level (commit d307a94) and 0.13 mV with 9.5 us (commit
+   7895608), both rssi_trim at slow, -40 C and 1.08 V on branch settle,
+   extracted core. It therefore lies in the
    amplifier or its feedback network. Its cause was not traced, so both
-   levels are held longer.
+   levels are held longer. At slow the other judging conditions (-40 C at
+   1.32 V, 27 C and 85 C) show no slow part, and no level's reading rises by
+   more than 0.19 mV in its last 0.5 us.
+
+   With these lengths the trim sets slope code 9 and intercept code 48 at
+   slow, against 10 and 46 with 4 us levels in the run that the README
+   records, and 16 and 33 at tt as before (rssi_trim, commit 7895608 of branch
+   settle, extracted core).
 
    The rssi_long bench records the comparison. It runs the level sequences of
    rssi_trim and of the drift bench at codes 16 and 32 with every level held
