@@ -17,6 +17,7 @@ BUILD = "build/crossings"
 # have rows at tt alone, so without these their tables would be empty.
 SHOWN = {
     "gain": ["gain_db"],
+    "limiter": ["flat_db", "phase_var_deg"],
     "stage": ["gain_db", "amp_db", "limit_v", "gmid", "bw_mhz"],
     "bias": ["inb_copy_ua", "vcm_v", "fs_us", "idd_pd_ua"],
     "startup": ["settle_us", "ibias_ua"],

@@ -13,8 +13,9 @@ from atil import measure, spice  # noqa: E402
 # held instead, cgb sits between two current sources and the core's loop
 # through pg turns into a latch, so the opened circuit is no longer stable and
 # the loop gain reads 180 degrees out at low frequency (slow and fast).
+# A device is named by a pattern, so that every unit of the NB reference moves.
 LOOPS = {
-    "nb": ("xnbr", "NB"),
+    "nb": (r"xnbr\d+", "NB"),
     "boost": ("xcorecas2", "cgb"),
     "vcm": ("xinb", "VCM"),
 }
@@ -90,30 +91,37 @@ def subcircuit(text, name="atil_bias"):
 
 
 def break_gate(lines, device, node):
-    """The subcircuit with device's gate moved off node behind a probe.
+    """The subcircuit with the gates of the devices that device names moved off node.
 
-    The probe is a 0 V source with an ac value {vac} from the driving side
-    (loop_drive, held to node by the 0 V source vsense) to the moved gate
-    (loop_load), and an ac current {iac} into the driving side.
+    device is a pattern that a whole instance name must match. The probe is a 0 V
+    source with an ac value {vac} from the driving side (loop_drive, held to node
+    by the 0 V source vsense) to the moved gates (loop_load), and an ac current
+    {iac} into the driving side.
     """
+    names = [line.split()[0].lower() for line in lines if line.split()]
     found = [k for k, line in enumerate(lines)
-             if line.split() and line.split()[0].lower() == device.lower()]
-    if len(found) != 1:
-        raise BenchError(f"{device} appears {len(found)} times in the cell, not once")
-    k = found[0]
-    if k + 1 < len(lines) and lines[k + 1].lstrip().startswith("+"):
-        raise BenchError(f"{device} continues on a second line")
-    words = lines[k].split()
-    if len(words) <= GATE or words[GATE].lower() != node.lower():
-        raise BenchError(f"{device} gate is not on {node}: {lines[k].strip()}")
-    words[GATE] = "loop_load"
+             if line.split() and re.fullmatch(device, line.split()[0], re.IGNORECASE)]
+    if not found:
+        raise BenchError(f"{device} appears 0 times in the cell, not once")
+    lines = list(lines)
+    for k in found:
+        name = lines[k].split()[0]
+        count = names.count(name.lower())
+        if count != 1:
+            raise BenchError(f"{name} appears {count} times in the cell, not once")
+        if k + 1 < len(lines) and lines[k + 1].lstrip().startswith("+"):
+            raise BenchError(f"{name} continues on a second line")
+        words = lines[k].split()
+        if len(words) <= GATE or words[GATE].lower() != node.lower():
+            raise BenchError(f"{name} gate is not on {node}: {lines[k].strip()}")
+        words[GATE] = "loop_load"
+        lines[k] = " ".join(words)
     probe = [
-        " ".join(words),
         f"vloop loop_load loop_drive dc 0 ac {{vac}}",
         f"vsense loop_drive {node} dc 0",
         "iloop 0 loop_drive dc 0 ac {iac}",
     ]
-    return lines[:k] + probe + lines[k + 1:]
+    return lines[:found[-1] + 1] + probe + lines[found[-1] + 1:]
 
 
 def deck(header, cell_lines, name):

@@ -9,31 +9,38 @@ xenin en_i en_b VSS VSS sg13_lv_nmos w=0.5u l=0.2u
 xenip en_i en_b VDD VDD sg13_lv_pmos w=1u l=0.2u
 
 * constant-gm core
-* 20u/0.3u units at the stage pairs' length and current density, so the
-* pairs' gm/ID follows the core's over temperature
-xcore1 ng ng VSS VSS sg13_lv_nmos w=20u l=0.3u
-xcore2a casc ng rb VSS sg13_lv_nmos w=20u l=0.3u
-xcore2b casc ng rb VSS sg13_lv_nmos w=20u l=0.3u
-xcore2c casc ng rb VSS sg13_lv_nmos w=20u l=0.3u
-xcore2d casc ng rb VSS sg13_lv_nmos w=20u l=0.3u
-* The 4x side is cascoded at the drain voltage of the 1x side. Without it,
+* 1x side of eight 20u/0.3u units, at the stage pairs' length and current
+* density so that the pairs' gm/ID follows the core's over temperature, in
+* four instances of two fingers. K = 16 and eight times the area bring dVT
+* to 0.6 mV against 81 mV of nUT ln K, 0.7% of master current.
+xcore1a ng ng VSS VSS sg13_lv_nmos w=40u l=0.3u ng=2
+xcore1b ng ng VSS VSS sg13_lv_nmos w=40u l=0.3u ng=2
+xcore1c ng ng VSS VSS sg13_lv_nmos w=40u l=0.3u ng=2
+xcore1d ng ng VSS VSS sg13_lv_nmos w=40u l=0.3u ng=2
+* 16x side, 128 units in four instances of 32 fingers
+xcore2a casc ng rb VSS sg13_lv_nmos w=640u l=0.3u ng=32
+xcore2b casc ng rb VSS sg13_lv_nmos w=640u l=0.3u ng=32
+xcore2c casc ng rb VSS sg13_lv_nmos w=640u l=0.3u ng=32
+xcore2d casc ng rb VSS sg13_lv_nmos w=640u l=0.3u ng=32
+* The 16x side is cascoded at the drain voltage of the 1x side. Without it,
 * drain-induced barrier lowering moves the master current by about 45 %/V.
 * The cascode's gain is boosted by a 1x unit on its own copy current, which
-* holds the 4x drains at the 1x unit's gate drop whatever VDD does to the top.
+* holds the 16x drains at the 1x unit's gate drop whatever VDD does to the top.
 * A narrower booster would hold them higher, but then the cascode runs out of
 * drain voltage at ss, -40 C and 1.08 V.
-xcorecas1 cg cg ng VSS sg13_lv_nmos w=40u l=2u
-xcorecas2 cut cgb casc VSS sg13_lv_nmos w=40u l=2u
-xboost cgb casc VSS VSS sg13_lv_nmos w=20u l=0.3u
+xcorecas1 cg cg ng VSS sg13_lv_nmos w=320u l=2u ng=8
+xcorecas2 cut cgb casc VSS sg13_lv_nmos w=320u l=2u ng=8
+xboost cgb casc VSS VSS sg13_lv_nmos w=12u l=0.3u
 xmir6 cgb pg VDD VDD sg13_lv_pmos w=24u l=6u
 xcboost cgb VSS cap_cmim w=10u l=10u
 * series switch, so the off cascode never holds the full supply and leaks
-xcut pg en_i cut VSS sg13_lv_nmos w=8u l=0.5u
+xcut pg en_i cut VSS sg13_lv_nmos w=64u l=0.5u ng=8
 * l=6u for output resistance, so the mirror ratio moves little with VDD
-xmir1 cg pg VDD VDD sg13_lv_pmos w=24u l=6u
-xmir2 pg pg VDD VDD sg13_lv_pmos w=24u l=6u
-* about 4.1 kOhm sets 10 uA at tt and 27 C
-xrb rb VSS VSS rppd w=2u l=31.7u b=0
+* 24u/6u a 10 uA unit in every copy of the master current
+xmir1 cg pg VDD VDD sg13_lv_pmos w=192u l=6u ng=8
+xmir2 pg pg VDD VDD sg13_lv_pmos w=192u l=6u ng=8
+* about 1.3 kOhm sets 60 uA at tt and 27 C, 8 um wide for its own matching
+xrb rb VSS VSS rppd w=10.66u l=41.6u b=0
 xcpg pg VDD cap_cmim w=6u l=6u
 
 * start-up
@@ -58,16 +65,30 @@ xnb nbs nbs VSS VSS sg13_lv_nmos w=4u l=2u
 * diode-connected unit sits 0.08 V above the tails when cold and 0.06 V below
 * when hot, which moved the chain gain by 1.5 dB. The follower lets NB sit
 * below the replica's drain.
-xmir5 ny pg VDD VDD sg13_lv_pmos w=24u l=6u
-xnbq ny VCM nx VSS sg13_lv_nmos w=20u l=0.3u
-xnbr nx NB VSS VSS sg13_lv_nmos w=4u l=2u
+* Eight separate reference units at the tails' 10 uA bring the NB line's
+* common share of the tail current to about 0.5%.
+xmir5 ny pg VDD VDD sg13_lv_pmos w=288u l=6u ng=12
+xnbq ny VCM nx VSS sg13_lv_nmos w=240u l=0.3u ng=12
+xnbr1 nx NB VSS VSS sg13_lv_nmos w=4u l=2u
+xnbr2 nx NB VSS VSS sg13_lv_nmos w=4u l=2u
+xnbr3 nx NB VSS VSS sg13_lv_nmos w=4u l=2u
+xnbr4 nx NB VSS VSS sg13_lv_nmos w=4u l=2u
+xnbr5 nx NB VSS VSS sg13_lv_nmos w=4u l=2u
+xnbr6 nx NB VSS VSS sg13_lv_nmos w=4u l=2u
+xnbr7 nx NB VSS VSS sg13_lv_nmos w=4u l=2u
+xnbr8 nx NB VSS VSS sg13_lv_nmos w=4u l=2u
+xnbr9 nx NB VSS VSS sg13_lv_nmos w=4u l=2u
+xnbr10 nx NB VSS VSS sg13_lv_nmos w=4u l=2u
+xnbr11 nx NB VSS VSS sg13_lv_nmos w=4u l=2u
+xnbr12 nx NB VSS VSS sg13_lv_nmos w=4u l=2u
 xnbf nbd ny NB VSS sg13_lv_nmos w=40u l=0.3u
 * The follower leaked 1.5 uA from VDD in power-down at ff and 85 C.
 xnbfs nbd en_b VDD VDD sg13_lv_pmos w=4u l=0.13u
 * 20 uA of NR units keep the follower fast against the tail gates on NB
 xnbs NB NR VSS VSS sg13_lv_nmos w=1u l=2u m=8
-* 2 pF sets the dominant pole of the NB loop
-xcny ny VSS cap_cmim w=36u l=36u
+* 8 pF sets the dominant pole of the NB loop. With twelve reference units the
+* loop has twelve times the gain of one, and 2 pF left 33 degrees at fast.
+xcny ny VSS cap_cmim w=73u l=73u
 
 * stage cascode line, a quarter copy into about 80 kOhm above VCM, so the
 * stage pairs keep about 0.2 V of drain at any supply. This copy may leave

@@ -104,4 +104,18 @@ def test_rows_of_one_corner_are_left_out(tmp_path):
 
 def test_real_configuration_reads():
     corners, benches = crossings.load_config(crossings.CONFIG)
-    assert len(corners) >= 7 and "gain" in benches
+    assert len(corners) >= 7 and "gain" in benches and "limiter" in benches
+
+
+def test_limiter_flatness_is_judged_at_each_crossing():
+    rows = {"limiter.flat_db": [{"name": "limited_flatness", "figure": "limiter.flat_db", "max": 1.5}]}
+    output = ("limiter ss_wcs_hot_low: flat_db=1.2, phase_var_deg=2.5\n"
+              "limiter ff_bcs_cold_high: flat_db=1.8, phase_var_deg=1.1\n")
+    results, _, unparsed = crossings.parse_sim(output, ["limiter"], CORNERS)
+    tables, failures = crossings.evaluate(results, ["limiter"], CORNERS, rows)
+    print("failures", failures)
+    assert unparsed == []
+    assert failures == ["limiter.flat_db = 1.8 at ff_bcs_cold_high: row limited_flatness needs at most 1.5"]
+    columns, body = tables["limiter"]
+    assert columns == ["flat_db", "phase_var_deg"]
+    assert body[0][1] == ["1.2", "2.5"] and body[1][1][0].startswith("1.8 (missed")

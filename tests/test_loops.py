@@ -145,6 +145,17 @@ def test_break_moves_one_gate():
     assert lines[0].startswith(".subckt") and lines[-1].startswith(".ends")
 
 
+def test_break_moves_every_matching_unit():
+    cell = CELL.replace("xnbr nx NB", "xnbr1 nx NB") + CELL.split("\n")[2].replace("xnbr", "xnbr2") + "\n"
+    cell = cell.replace(".ends atil_bias\n", "") + ".ends atil_bias\n"
+    lines = bias_loops.break_gate(bias_loops.subcircuit(cell), r"xnbr\d+", "NB")
+    print("broken cell", lines)
+    assert "xnbr1 nx loop_load VSS VSS sg13_lv_nmos w=4u l=2u" in lines
+    assert "xnbr2 nx loop_load VSS VSS sg13_lv_nmos w=4u l=2u" in lines
+    assert sum(line.startswith("vloop") for line in lines) == 1
+    assert not any(" NB " in line for line in lines if line.startswith("xnbr"))
+
+
 def test_break_of_missing_device_fails():
     with pytest.raises(bias_loops.BenchError, match="0 times"):
         bias_loops.break_gate(bias_loops.subcircuit(CELL), "xnbf", "NB")
