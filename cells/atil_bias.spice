@@ -9,10 +9,12 @@ xenin en_i en_b VSS VSS sg13_lv_nmos w=0.5u l=0.2u
 xenip en_i en_b VDD VDD sg13_lv_pmos w=1u l=0.2u
 
 * constant-gm core
-* 1x side of eight 20u/0.3u units, at the stage pairs' length and current
-* density so that the pairs' gm/ID follows the core's over temperature, in
-* four instances of two fingers. K = 16 and eight times the area bring dVT
-* to 0.6 mV against 81 mV of nUT ln K, 0.7% of master current.
+* Every stage tail copies this current, so its mismatch moves five stage gains
+* together. The 1x side is eight 20u/0.3u units, at the stage pairs' length and
+* current density so that the pairs' gm/ID follows the core's over
+* temperature, drawn as four instances of two fingers. K = 16 and eight times
+* the area give 0.6 mV of dVT against 81 mV of nUT ln K, 0.7% of the current,
+* where one unit and K = 4 gave 1.6 mV against 42 mV. The core runs at 80 uA.
 xcore1a ng ng VSS VSS sg13_lv_nmos w=40u l=0.3u ng=2
 xcore1b ng ng VSS VSS sg13_lv_nmos w=40u l=0.3u ng=2
 xcore1c ng ng VSS VSS sg13_lv_nmos w=40u l=0.3u ng=2
@@ -24,23 +26,31 @@ xcore2c casc ng rb VSS sg13_lv_nmos w=640u l=0.3u ng=32
 xcore2d casc ng rb VSS sg13_lv_nmos w=640u l=0.3u ng=32
 * The 16x side is cascoded at the drain voltage of the 1x side. Without it,
 * drain-induced barrier lowering moves the master current by about 45 %/V.
-* The cascode's gain is boosted by a 1x unit on its own copy current, which
-* holds the 16x drains at the 1x unit's gate drop whatever VDD does to the top.
-* A narrower booster would hold them higher, but then the cascode runs out of
-* drain voltage at ss, -40 C and 1.08 V.
+* The cascode's gain is boosted by a device on its own 10 uA copy, which holds
+* the 16x drains near a gate drop whatever VDD does to the top. The booster is
+* 8 um, not a 20 um unit, so that it holds them about 25 mV higher. The 16x
+* sources sit 81 mV up on RB, and with a 20 um booster the 16x side lost drain
+* voltage when hot, which took 3% off the tails and 1.1 dB off the chain at fast.
 xcorecas1 cg cg ng VSS sg13_lv_nmos w=320u l=2u ng=8
 xcorecas2 cut cgb casc VSS sg13_lv_nmos w=320u l=2u ng=8
-xboost cgb casc VSS VSS sg13_lv_nmos w=12u l=0.3u
+xboost cgb casc VSS VSS sg13_lv_nmos w=8u l=0.3u
 xmir6 cgb pg VDD VDD sg13_lv_pmos w=24u l=6u
 xcboost cgb VSS cap_cmim w=10u l=10u
 * series switch, so the off cascode never holds the full supply and leaks
-xcut pg en_i cut VSS sg13_lv_nmos w=64u l=0.5u ng=8
+* Minimum length, which leaks the least for its conductance at ff and 85 C. As
+* 64u/0.5u it passed 1.1 uA from pg through the wide 16x side in power-down at
+* fast, and as 128u/2u 2.2 uA. As 16u/0.13u it passes 0.13 uA.
+xcut pg en_i cut VSS sg13_lv_nmos w=16u l=0.13u ng=2
 * l=6u for output resistance, so the mirror ratio moves little with VDD
-* 24u/6u a 10 uA unit in every copy of the master current
+* 24u/6u for each 10 uA in every copy, under 0.1% of mismatch at these areas
 xmir1 cg pg VDD VDD sg13_lv_pmos w=192u l=6u ng=8
 xmir2 pg pg VDD VDD sg13_lv_pmos w=192u l=6u ng=8
-* about 1.3 kOhm sets 60 uA at tt and 27 C, 8 um wide for its own matching
-xrb rb VSS VSS rppd w=10.66u l=41.6u b=0
+* about 1 kOhm sets 80 uA at tt and 27 C, wide for its own matching
+* A 4% share of rsil (+3100 ppm/K) lifts the cold end of the master current
+* against the hot by about 1%, which takes the chain gain's drift at -40 C
+* from -0.63 dB to about -0.4 dB at tt and slow.
+xrb rb rbs VSS rppd w=10.66u l=40.52u b=0
+xrbs rbs VSS VSS rsil w=4u l=23.7u b=0
 xcpg pg VDD cap_cmim w=6u l=6u
 
 * start-up
@@ -65,8 +75,9 @@ xnb nbs nbs VSS VSS sg13_lv_nmos w=4u l=2u
 * diode-connected unit sits 0.08 V above the tails when cold and 0.06 V below
 * when hot, which moved the chain gain by 1.5 dB. The follower lets NB sit
 * below the replica's drain.
-* Eight separate reference units at the tails' 10 uA bring the NB line's
-* common share of the tail current to about 0.5%.
+* Twelve separate reference units at the tails' 10 uA each bring the NB line's
+* share of every tail's current to 0.4%, which all five stages take together.
+* The replica and the PMOS copy are twelve units wide to keep their densities.
 xmir5 ny pg VDD VDD sg13_lv_pmos w=288u l=6u ng=12
 xnbq ny VCM nx VSS sg13_lv_nmos w=240u l=0.3u ng=12
 xnbr1 nx NB VSS VSS sg13_lv_nmos w=4u l=2u
