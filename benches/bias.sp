@@ -43,9 +43,9 @@ cgate gatenode 0 48p
 cfs fs 0 0.3p
 cfsb fsb 0 0.3p
 
-* resistance reference, same size as the core's degeneration resistor
+* resistance reference, the size of the rppd part of the core's degeneration resistor
 ical 0 rcal dc 10u
-xrcal rcal 0 0 rppd w=10.66u l=41.6u b=0
+xrcal rcal 0 0 rppd w=10.66u l=40.52u b=0
 
 * copy of the NB device at the NB drain voltage
 ecopy copydrain 0 nb 0 1

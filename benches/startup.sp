@@ -30,9 +30,9 @@ cvcm vcm 0 2p
 cfs fs 0 0.3p
 cfsb fsb 0 0.3p
 
-* resistance reference, same size as the core's degeneration resistor
+* resistance reference, the size of the rppd part of the core's degeneration resistor
 ical 0 rcal dc 10u
-xrcal rcal 0 0 rppd w=10.66u l=41.6u b=0
+xrcal rcal 0 0 rppd w=10.66u l=40.52u b=0
 
 .control
 set num_threads=1

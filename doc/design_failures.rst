@@ -67,6 +67,122 @@ VCM buffer phase margin below 45 degrees at fast
    fast-settle switches closed, against 17 mV before and 24 mV with the
    15 kOhm resistor (``bias`` bench).
 
+Chain gain spread by the common bias
+   Every stage tail copies the core's current through one NB reference, so a
+   mismatch in either moves all five stage gains together. On the extracted
+   core of commit 8c453b3, 30 fixed-seed samples of the gain bench at tt read a
+   sigma of 1.31 dB, with 8 samples outside 48 to 52 dB. In a probe of the bias
+   cell with five stage tails on NB (100 samples at tt, schematic), the core's
+   voltage across RB, nUT ln K plus the 1x to 4x threshold mismatch, spread by
+   1.6 mV against 42 mV, and the mean of the five tails by 4.3%. The single
+   4u/2u NB reference added about 1.4% of its own. The core is now K = 16 with
+   eight 20u/0.3u units on the 1x side and 128 on the 16x side (0.6 mV against
+   81 mV), and the NB reference is twelve separate 4u/2u units at the tails'
+   10 uA each, which leaves 0.9% on the mean of the tails in the same probe.
+   The core runs at 80 uA a side and the NB branch at 120 uA, so the bias
+   cell draws 0.34 mA at tt against 0.09 mA before (``bias`` bench,
+   schematic).
+   With the bias cell's own mismatch turned off (mm_ok=0 on every device,
+   probe run), the 30 gain samples read a sigma of 0.11 dB, which is what the
+   loads, pairs and tails of the stages give. The figures before and after
+   are under "Matching of the chain gain" below.
+
+Gain at fast lost with the 16x core
+   With K = 16 and a 20 um booster the gain bench read 48.89 dB at fast and
+   48.16 dB at fast and 1.08 V on the extracted core, against 50.03 dB and
+   49.22 dB before, and the limiter's flatness at fast rose to 1.73 dB, while
+   tt and slow held. The tails at fast ran 1.261 times their tt current in the
+   bias probe, against 1.298 before. The 16x sources sit 81 mV up on RB in
+   place of 42 mV, and the booster held the 16x drains at a 1x unit's gate
+   drop, so the 16x side had the least drain voltage at ff and 85 C. A
+   narrower booster holds the drains higher: 12 um gave 1.297 and 0.700 at
+   fast and slow, as before, 8 um 1.310 and 0.697, and 5 um 1.318 and 0.694.
+   With the booster's source on RB in place of VSS the ratio was 1.323 (probe
+   runs, schematic). The cell first took 12 um, and now takes 8 um together
+   with the rsil share of RB (see "Chain gain low at -40 C with the 16x
+   core").
+
+Power-down leakage through the wide core
+   With the core eight times wider the supply bench read 2.23 uA in
+   power-down at fast against the 2 uA limit (1.25 uA before), and the bias
+   cell alone 1.17 uA (``bias`` bench). In a probe of the cell's device
+   currents in power-down at fast, 1.09 uA flowed from pg, which is held at
+   VDD, through the series switch xcut, the 16x cascode and the 16x side into
+   RB. Their gates sit at VSS, but the 16x side and its cascode are so wide
+   that the nodes between them stay near VSS, so xcut alone holds the
+   supply. With xcut as 64u/0.5u the cell leaked 1.17 uA, with two stacked
+   128u/0.5u devices 1.03 uA, with 128u/2u 2.18 uA and with 256u/2u 2.94 uA,
+   because in this kit the long devices leak more for their width at ff and
+   85 C. xcut is now 16u/0.13u, which conducts about as well as 64u/0.5u
+   when on, and the cell leaks 0.13 uA (probe runs at fast, schematic). The
+   master current's copy at tt, slow and fast did not change in its fourth
+   digit (``bias`` bench). A clamp on the 16x drains did not help, because
+   the cascode then leaked as much.
+
+Chain gain low at -40 C with the 16x core
+   With the 12 um booster the rssi_drift bench read a gain drift of
+   -0.64 dB at -40 C and -0.11 dB at 85 C at tt, and -0.63 and -0.14 dB at
+   slow (gain_drift_db 0.64 and 0.63, extracted core, commit aed0857),
+   against 0.54 and 0.57 dB for the circuit of commit 8c453b3 (the
+   ``.ci/run`` of commit 5f2ea00 in the README). In the bias probe the
+   tails ran 0.25% lower at -40 C relative to 27 C than before. RB now has a
+   4% share of rsil (4u/23.7u, +3100 ppm/K) under its rppd, which lifts the
+   cold current against the hot, and the booster is 8 um, which lifts the
+   hot current at fast back. Relative to the 12 um cell the tails then run
+   0.63% higher at -40 C and 0.35% lower at 85 C at tt, 0.43% higher at slow
+   and 0.38% higher at fast (probe runs, schematic). rsil spreads 14% over
+   the resistor corners against 10% for rppd, which moves the master current
+   by under 0.2% at wcs and bcs. The rssi_drift bench now reads -0.41 and
+   -0.24 dB at -40 C and 85 C at tt, and -0.40 and -0.30 dB at slow
+   (gain_drift_db 0.41 and 0.40, extracted core, commit 44c56d6). The RSSI's
+   own drift at fixed codes (rssi_drift_db) fell from 0.76 to 0.45 dB at tt
+   but rose from 0.67 to 0.84 dB at slow, where the RSSI now reads 0.84 dB
+   low at 10 mV and 85 C, mostly because the chain gain at 85 C fell 0.16 dB
+   further there. The temperature term in atil_rssi was set for the earlier
+   drift and was not re-tuned in this work.
+
+NB loop margin with twelve reference units
+   With twelve NB reference units the NB loop has twelve times the
+   transconductance of one, and with 2 pF on the replica's drain it crossed
+   unity gain near 48 MHz with 37.5, 44.3 and 33.4 degrees of phase margin at
+   tt, slow and fast (``bias_loops``, schematic). 8 pF brings it to 64.5,
+   71.0 and 59.2 degrees at about 18 MHz, and 12 pF to 70.8, 75.9 and
+   66.2 degrees. The cell keeps 8 pF. The bench now breaks the gates of every
+   unit named xnbr followed by a number.
+
+Matching of the chain gain
+   The chain gain's matching is judged on 30 fixed-seed mismatch samples of
+   the gain bench at tt on the extracted core. The runs below used a scratch
+   configuration that includes signoff/atil.toml and adds the row
+   gain_mismatch (figure gain.gain_db, 48 to 52 dB, samples = 30,
+   statistic "3sigma", corner tt), with
+   ``signoff sim build/probe/gm.toml gain --corner tt --samples 30``.
+   Each sample's value is read from its run's post.log.
+
+   ==============================================  ========  ========  ===============  ================
+   circuit                                         mean      sigma     min to max       mean +/- 3 sigma
+   ==============================================  ========  ========  ===============  ================
+   commit 8c453b3, K = 4, one unit a side          51.12 dB  1.31 dB   48.53 to 53.89   47.18 to 55.05
+   K = 16, three 1x units, eight NB units          50.91 dB  0.45 dB   50.02 to 52.20   49.55 to 52.27
+   K = 16, six 1x units, eight NB units            50.89 dB  0.39 dB   50.32 to 51.58   49.73 to 52.05
+   K = 16, eight 1x units, twelve NB units         50.90 dB  0.30 dB   50.40 to 51.50   50.00 to 51.81
+   commit 44c56d6, as above with rsil in RB        50.82 dB  0.34 dB   50.14 to 51.52   49.81 to 51.83
+   six 1x units, bias cell without mismatch        50.82 dB  0.11 dB   50.60 to 51.02   50.48 to 51.17
+   ==============================================  ========  ========  ===============  ================
+
+   The rows between the first and the last are uncommitted variants between
+   commits 8c453b3 and 44c56d6. The second and third had the 20 um booster,
+   and the fourth the 12 um booster with 2 pF on the NB loop. The two sigmas
+   of the last rows differ by less than the spread of a sigma over 30
+   samples (about 13%). With commit 44c56d6 the bias cell draws 0.34 mA at tt
+   (``bias`` bench, schematic) and the macro 0.78 mA (idd_active, ``supply``
+   bench, extracted core), against 0.53 mA before.
+
+   The nominal gain at tt is 50.81 dB, so the mean stays near 50.8 dB and the
+   upper end of mean +/- 3 sigma is 0.17 dB inside 52 dB. A lower mean would
+   give more room, but the flatness at fast, 1.41 dB against 1.5 dB, rises as
+   the gain falls (see "Flatness at the hot crossings").
+
 Signal chain
 ------------
 
@@ -308,6 +424,42 @@ Chain gain outside the limits at crossings
    were shortened to centre the gain between them and the ss-bcs crossings.
    The margins at both ends are under 0.4 dB, and the extracted core reads
    about 0.5 dB below the schematic.
+
+Flatness at the hot crossings
+   The limiter bench was not part of ``make crossings``, and on the
+   schematic of commit 8c453b3 it read 1.80 dB of flatness at ss, bcs, 85 C,
+   1.08 V and 1.68 dB at ff, bcs, 85 C, 1.08 V, against the 1.5 dB limit.
+   With the bias cell of commit 44c56d6 they read 1.89 dB and 1.65 dB
+   (``signoff sim benches/crossings.toml limiter --corner
+   ss_bcs_hot_low,ff_bcs_hot_low``, schematic), so both still miss. The
+   first is 0.09 dB worse than before, because the rsil share of RB lowers
+   the master current when hot (see "Chain gain low at -40 C with the 16x
+   core"). The bench is now in benches/crossings.toml, so ``make crossings``
+   judges it at every crossing, and doc/crossings.rst will show both misses
+   when it is next generated.
+
+   At a fixed chain gain, the ratio of the 2 mV output to the limited level
+   grows only with the coupling ratio and the pairs' gm/ID (see "Negative-
+   conductance load made flatness worse"), and the limited level follows
+   absolute temperature, so the hot crossings have the least ratio. The bcs
+   passives then take about 0.3 dB of gain through the rsil share of the
+   loads (rsil falls 14% where rppd falls 10%) and about 0.3 dB through the
+   coupling divider (cap_cmim 10% low against the gate-node load). No fix is
+   in the circuit. Three ways were weighed and none was built in the time
+   given to this work:
+
+   - the same rsil share in RB as in the loads, which cancels the passives'
+     term of the gain but also the tilt that the loads' rsil gives against
+     the drift, so the drift would need another cure;
+   - larger couplings or less load on the gate nodes, which changes the
+     drawn core;
+   - less gain in stage 5 and more in stages 1 to 4. The flatness depends on
+     the signal at stage 5's input, not on stage 5's own gain, so 1 dB moved
+     from stage 5 to the first four stages raises that signal by 1 dB at the
+     same chain gain. It also moves the taps of rect1 to rect4 by 0.25 dB a
+     stage against rect5, which the tap_spacing row (1 dB) must take, and
+     lowers the output's limited level by 1 dB against the rectifiers'
+     saturation voltage.
 
 RSSI amplifier and trims
 ------------------------
