@@ -54,7 +54,7 @@ xcopy copyd nb 0 0 sg13_lv_nmos w=4u l=2u
 
 .control
 set num_threads=1
-save v(en) v(vcm) v(fs) v(fsb) v(xdut.rb) v(rcal) i(vdd) i(vcopy) v(nb) v(nr) v(nc) v(xdut.unit1)
+save v(en) v(vcm) v(fs) v(fsb) v(xdut.rb) v(rcal) i(vdd) i(vcopy) v(nb) v(nr) v(nc) v(iref) v(xdut.unit1)
 echo "running bias transient"
 tran 5n 50u 0 10n
 
@@ -74,6 +74,7 @@ let vcm_max = -1
 let vcm_min = -1
 let nr_v = -1
 let nc_v = -1
+let iref_v = -1
 let drain_v = -1
 let vcm_fs_min = -1
 
@@ -87,6 +88,7 @@ meas tran vcm_fs_min min v(vcm) from=1.5u to=4.5u
 meas tran icopy avg i(vcopy) from=15u to=20u
 meas tran nr_v avg v(nr) from=15u to=20u
 meas tran nc_v avg v(nc) from=15u to=20u
+meas tran iref_v avg v(iref) from=15u to=20u
 meas tran drain_v avg v(xdut.unit1) from=15u to=20u
 meas tran fs_rise when v(fs)=0.5 rise=1
 meas tran fs_fall when v(fs)=0.5 fall=1
@@ -95,7 +97,7 @@ meas tran fs2_fall when v(fs)=0.5 fall=2
 meas tran idd_active avg i(vdd) from=12u to=20u
 meas tran idd_pd avg i(vdd) from=32u to=40u
 
-if rb_v < 0 or rcal_v < 0 or vcm_v < 0 or fs_fall < 0 or fs2_fall < 0
+if rb_v < 0 or rcal_v < 0 or vcm_v < 0 or iref_v < 0 or fs_fall < 0 or fs2_fall < 0
   let failed = 1
 end
 
@@ -117,6 +119,7 @@ echo "vcm_pp_mv = $&vcm_pp_mv"
 echo "vcm_fs_drop_mv = $&vcm_fs_drop_mv"
 echo "nr_v = $&nr_v"
 echo "nc_v = $&nc_v"
+echo "iref_v = $&iref_v"
 echo "unit_drain_v = $&unit_drain_v"
 echo "fs_us = $&fs_us"
 echo "fs2_us = $&fs2_us"
