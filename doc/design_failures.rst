@@ -768,6 +768,18 @@ Duty settling shortened to 20 us
    8c453b3). A sample took 103 to 109 s in place of 211 to 223 s, two runs
    side by side on the shared machine.
 
+Wake-up read at 16 us
+   The wake bench reads the final output amplitude and RSSI at the end of a
+   16 us run, while the 15 us couplings of the slow corner still settle. Its
+   four 2 mV runs at slow were run again for 60 us (a scratch copy of
+   benches/wake.sp with one enable phase a deck, `signoff sim` at slow on
+   commit 58fca4f, extracted core), and atil.post.wake_run read each run
+   twice, cut at 16 us and whole. The slowest run settles at 7.37 us when
+   read at 16 us and at 7.47 us when read at 60 us, and the final RSSI moves
+   by 0.5 mV (0.3443 V against 0.3448 V). One run whose output entered its
+   1 dB band early reads 1.95 us at 16 us and 5.00 us at 60 us, below the
+   slowest. The 16 us run therefore stands for the wake_up row.
+
 Open failures
 -------------
 

@@ -95,9 +95,11 @@ on the schematic in ``signoff run signoff/atil_blocks.toml``.
        design, mismatch sample 8 at tt reads 49.47% in the early window and
        50.55% after 45 us (schematic, the duty deck with its run shortened).
      - high
-     - The ``duty`` bench keeps 5 mV on for 45 us, three coupling time
-       constants of the slow corner, before it measures four periods.
-     - ``duty`` bench, 30 fixed-seed mismatch samples at tt: 49.55 to 50.55%.
+     - The ``duty`` bench keeps 5 mV on for 20 us, two coupling time
+       constants at tt, where its samples run, before it measures four
+       periods. Against 45 us this moved two samples by 0.055 and 0.016
+       points (see design_failures.rst).
+     - ``duty`` bench, 30 fixed-seed mismatch samples at tt.
 
 Second round
 ------------
@@ -127,9 +129,10 @@ in ``signoff/pending`` with its figure.
      - Rectifier pairs without degeneration at an inversion coefficient near
        0.06, so the tap ladder moves with absolute temperature, and a PTAT
        current from the NB line into ISUM as the temperature term.
-     - ``rssi_drift`` bench at every corner (RSSI change at 1, 3, 10, 30 and
+     - The locked ``rssi_trimmed`` in CI. In ``make records``: the
+       ``rssi_drift`` bench at every corner (RSSI change at 1, 3, 10, 30 and
        100 mV from 27 C to -40 C and 85 C, codes 16 and 32) with the row
-       ``rssi_temp_drift`` (0.5 dB); the locked ``rssi_trimmed``; the row
+       ``rssi_temp_drift`` (0.5 dB, unmet and out of reach), and the row
        ``rssi_trimmed_mismatch`` (10 samples at tt, each trimmed at 27 C and
        judged at -40 C and 85 C).
    * - R10
@@ -149,8 +152,9 @@ in ``signoff/pending`` with its figure.
      - high
      - Single 8 um long PMOS sources above ISUM with a regulated gate, and the
        rectifier cascodes on a fixed line (VCAS) from a second replica.
-     - Row ``isum_regulation`` (2 mV) on the ``rssi_drift`` bench at every
-       corner; the crossing ss, wcs, 85 C, 1.08 V in doc/crossings.rst.
+     - Row ``isum_regulation`` (2 mV) on every judging run of ``rssi_trim``
+       (three temperatures and two supplies at every corner); the crossing
+       ss, wcs, 85 C, 1.08 V in doc/crossings.rst.
    * - R12
      - tt, trimmed at 1.2 V: the RSSI read 17 mV apart at 1.08 V and 1.32 V.
      - medium
@@ -177,8 +181,8 @@ in ``signoff/pending`` with its figure.
        the tails' drain voltage; core units at the pairs' length and current
        density; 17% of each load in rsil against the cascode's loss when hot.
        A curvature of about 0.5 dB over -40 C to 85 C remains.
-     - Row ``gain_drift`` (0.2 dB) on the ``rssi_drift`` bench at every
-       corner.
+     - Row ``gain_drift`` (0.2 dB, unmet and out of reach) on the
+       ``rssi_drift`` bench at every corner, in ``make records``.
    * - R15
      - ss, -40 C: a compensation current scaled by RF and by the rppd spread
        gives 0.30 mV/K against 0.358 mV/K.
@@ -204,7 +208,7 @@ in ``signoff/pending`` with its figure.
      - ``layout/finish.py`` adds both layers to the GDS that Magic writes, and
        the layout key names the finished GDS.
      - ``signoff run signoff/atil_core.toml`` (drc).
-   * - R18
+   * - S2
      - The three loops of the bias cell (NB regulation, the gain booster of
        the core's cascode and the VCM buffer) were never analysed in ac. The
        transient benches only show an oscillation once it grows.
@@ -228,3 +232,117 @@ in ``signoff/pending`` with its figure.
        stage every bench holds at every crossing, the gain from 48.35 to
        51.98 dB (``make crossings`` on commit 119fa0d, schematic).
      - ``make crossings``, outside CI, which writes doc/crossings.rst.
+
+Third round
+-----------
+
+The drawn core of commit 8c453b3 was measured with mismatch samples, long
+runs and simulator options, and the plan's sections on the chain gain's
+matching, the benches and the model were reviewed again from those figures.
+R22 to R25 are findings against the model, the population record and the
+datasheet, which are not built yet. They stand in ``signoff/pending`` under
+``model``, ``model_trim`` and ``datasheet`` until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R18
+     - tt, 30 mismatch samples of the extracted core: chain gain 48.53 to
+       53.89 dB (sigma 1.31 dB). One constant-gm core and one NB reference
+       unit set every stage's tail, so the five stages move together.
+     - high
+     - The constant-gm core at K = 16 with eight 20u/0.3u units on the 1x
+       side and 128 on the 16x side, 80 uA a side, and the NB reference as
+       twelve separate 4u/2u units at the tails' 10 uA each. The bias cell
+       draws 0.34 mA in place of 0.09 mA. 30 samples at tt read a sigma of
+       0.34 dB and a mean of 50.82 dB, mean +/- 3 sigma 49.81 to 51.83 dB
+       (extracted core, see design_failures.rst).
+     - Row ``gain_mismatch`` in CI (30 samples at tt, mean +/- 3 sigma inside
+       48 to 52 dB). In ``make records``: ``gain_mismatch_fast`` (30 samples
+       at fast) and ``flatness_mismatch_fast`` (10 samples at fast).
+   * - R19
+     - fast, a sample 0.2 dB low in gain: the flatness (1.43 dB nominal)
+       passes 1.5 dB. The hot, low-supply, bcs crossings read 1.80 and
+       1.68 dB on the schematic, and the crossings never ran the limiter.
+     - high
+     - Not fixed. The limiter bench joined ``make crossings``, and the
+       matched bias leaves the flatness at fast at 1.41 dB nominal. The hot,
+       low-supply, bcs crossings still read 1.89 and 1.65 dB (schematic), and
+       the three ways out that design_failures.rst lists (a matching rsil
+       share in RB and the loads, larger couplings or lighter gate nodes,
+       gain moved from stage 5 to stages 1 to 4) are not built. The misses
+       stand in ``signoff/pending`` with their figures.
+     - The locked ``limited_flatness``; row ``flatness_fast_low_supply``
+       (fast at 1.08 V) in CI; ``flatness_mismatch_fast`` in ``make
+       records``; the ``limiter`` bench in ``make crossings``
+       (doc/crossings.rst).
+   * - R20
+     - slow, codes 16 and 32: a reading 3 to 4 us into a level was 3.6 to
+       8.6 mV below settled, and the trim's 100 mV reading still rose 11 to
+       16 mV/us at its end.
+     - medium
+     - Every trim reading and sweep level lasts until its reading is within
+       0.5 mV of settled at slow: 6 and 6.75 us for the trim readings, 6 us
+       for the sweep levels and 9.5 us at 30 and 35 dB, where the RSSI
+       settles with a time constant of about 1.6 us at slow, -40 C and
+       1.08 V. The run cache is gone, so every judging run takes its own trim.
+     - ``rssi_trim`` at every corner in CI; the ``rssi_long`` bench at slow
+       in ``make records`` with the rows ``rssi_levels_settled`` and
+       ``drift_levels_settled`` (0.6 mV).
+   * - R21
+     - CI on 2 cores: 10,400 s of runs (15,460 s on another day), about 90
+       to 130 minutes against CI's 120, before the model and the mismatch
+       rows.
+     - medium
+     - Duty samples with 20 us of settling at tt, isum_regulation on the
+       judging runs of rssi_trim, and the long records (trimmed mismatch,
+       drift, flatness and gain over samples at fast) in ``make records``.
+     - The README's run time, with the sum of runs and the core count.
+   * - R22
+     - Any corner: a model whose stage gain comes from one-stage schematic
+       runs misses 39 to 50 fF of wiring on each gate node and reads 0.8 to
+       0.95 dB high at 1 mV.
+     - high
+     - The model takes each gate node's capacitance from the simulated
+       netlist into its coupling divider and prints its chain gain beside the
+       gain bench's.
+     - ``model_agreement``, not built (``signoff/pending``).
+   * - R23
+     - A population with one process variable ties ss devices to wcs
+       passives and spans 0.8 dB of chain gain where the crossings span
+       3.6 dB, and applies the corners' temperature and supply twice.
+     - high
+     - Independent MOS, resistor and MIM variables from block runs at 27 C
+       and 1.2 V; temperature and supply only through the model's laws.
+     - The population record, not built (``signoff/pending``, model_trim).
+   * - R24
+     - The RSSI into the ADC's switched 2 pF sampler: charge sharing pulls
+       the pin by up to 150 mV, and 80 kOhm into 4.6 pF needs about 1.3 us
+       to return within 12 mV.
+     - medium
+     - The datasheet gives the minimum track time from a bench with a
+       transistor switch and 2 pF.
+     - The sampler bench and the datasheet, not built
+       (``signoff/pending``, datasheet).
+   * - R25
+     - cold, 1.08 V: the IREF pin sits near 0.72 V at tt, and the fixture's
+       ideal source accepts any voltage.
+     - low
+     - The datasheet gives the IREF pin voltage at each corner.
+     - The ``bias`` bench prints ``iref_v`` at every corner; the datasheet's
+       pin table is not built (``signoff/pending``, datasheet).
+   * - R26
+     - slow, 2 mV: the wake bench reads its final values at 16 us while the
+       couplings still settle.
+     - low
+     - None needed. Held for 60 us, the four 2 mV runs at slow read 7.47 us
+       at worst against 7.37 us when read at 16 us, and the final RSSI moves
+       by 0.5 mV.
+     - The recorded 60 us run in design_failures.rst ("Wake-up read at
+       16 us").
