@@ -435,8 +435,20 @@ Flatness at the hot crossings
    first is 0.09 dB worse than before, because the rsil share of RB lowers
    the master current when hot (see "Chain gain low at -40 C with the 16x
    core"). The bench is now in benches/crossings.toml, so ``make crossings``
-   judges it at every crossing, and doc/crossings.rst will show both misses
-   when it is next generated.
+   judges it at every crossing. On commit 54bbe3a it read 1.89 dB at ss, bcs,
+   85 C, 1.08 V, 1.65 dB at ff, bcs, 85 C, 1.08 V and 1.52 dB at ss, bcs,
+   85 C, 1.32 V (doc/crossings.rst, schematic). The three misses stand in
+   signoff/pending.
+
+Chain gain above 52 dB at the ff, wcs, high-supply crossings
+   With the matched bias the chain gain reads 52.08 dB at ff, wcs, -40 C,
+   1.32 V and 52.16 dB at ff, wcs, 85 C, 1.32 V (``make crossings`` on commit
+   54bbe3a, schematic), against 51.94 to 51.98 dB before. The crossings now
+   span 48.06 to 52.16 dB, so the gain's dependence on the passives (about
+   3 dB from bcs to wcs) leaves no room for its nominal centre, and the
+   flatness misses at the other end (bcs, hot). Both follow from the same
+   cause, and the ways out under "Flatness at the hot crossings" address
+   both. The miss stands in signoff/pending.
 
    At a fixed chain gain, the ratio of the 2 mV output to the limited level
    grows only with the coupling ratio and the pairs' gm/ID (see "Negative-
@@ -661,10 +673,11 @@ Duty measured before the couplings settle
    The duty bench first measured four periods right after the operating point,
    while every coupling still held the offset of the stage before it. In steady
    state a coupling holds the mean of the clipped waveform instead, which moves
-   the crossings. The bench keeps 5 mV on for 45 us, three coupling time
-   constants of the slow corner, and measures the four periods after that.
-   Thirty mismatch samples at tt then give 49.55 to 50.55% in the whole
-   sign-off run that the README records.
+   the crossings. The bench then kept 5 mV on for 45 us, three coupling time
+   constants of the slow corner, and measured the four periods after that, and
+   thirty mismatch samples at tt gave 49.55 to 50.55% (`.ci/run` of commit
+   5f2ea00). It now settles for 20 us, because its samples run at tt alone
+   (see "Duty settling shortened to 20 us").
 
 Drift read before the RSSI settled
    The drift bench held each level for 2.5 us, where the RSSI was still rising
@@ -779,6 +792,21 @@ Wake-up read at 16 us
    by 0.5 mV (0.3443 V against 0.3448 V). One run whose output entered its
    1 dB band early reads 1.95 us at 16 us and 5.00 us at 60 us, below the
    slowest. The 16 us run therefore stands for the wake_up row.
+
+CI over its time
+   The `.ci/run` of commit 54bbe3a passed in 39.3 minutes on 8 cores with
+   16,605 s of runs, against 30 minutes and 8,000 s. rssi_trim alone took
+   9,256 s: its 18 judging runs each take their own trim and hold every level
+   until it settles, about 1,480 us of simulated time in all, and with eight
+   runs side by side one microsecond cost about 6.3 s of one core, against
+   the 2.7 s on which the plan's estimate rests. The wake bench, whose deck
+   did not change, took 1.53 times its time in the `.ci/run` of commit
+   8c453b3, so the machine was also slower that day. Two causes are in the
+   design's reach and are not fixed yet: the 30 and 35 dB sweep levels last
+   9.5 us instead of 6 us because of the slow RSSI settling near 0.66 V at
+   slow (see "Trim and sweep read before the RSSI settled"), and the wake
+   bench, whose three runs are single decks of about 11 minutes, starts after
+   the duty samples and ends the run alone for 5 minutes.
 
 Open failures
 -------------
