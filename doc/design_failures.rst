@@ -786,7 +786,7 @@ Wake-up read at 16 us
    16 us run, while the 15 us couplings of the slow corner still settle. Its
    four 2 mV runs at slow were run again for 60 us (a scratch copy of
    benches/wake.sp with one enable phase a deck, `signoff sim` at slow on
-   commit 58fca4f, extracted core), and atil.post.wake_run read each run
+   the cells of commit f3ca06c, which 58fca4f keeps, extracted core), and atil.post.wake_run read each run
    twice, cut at 16 us and whole. The slowest run settles at 7.37 us when
    read at 16 us and at 7.47 us when read at 60 us, and the final RSSI moves
    by 0.5 mV (0.3443 V against 0.3448 V). One run whose output entered its

@@ -63,7 +63,7 @@ The configuration adds rows of its own, from the design review in doc/design_rev
 | stage_gm_id (tt only) | at least 22 /V | 24.5 /V | | | stage | schematic | met |
 | tap_spacing (tt only) | 1 dB | 0.22 dB | | | rssi_transfer | schematic | met |
 
-The 30 gain samples at tt read 50.14 to 51.52 dB, mean 50.82 dB and sigma 0.34 dB. On the extracted core of commit 8c453b3 the same 30 samples read 48.53 to 53.89 dB (sigma 1.31 dB), because one constant-gm core with K = 4 and one NB reference unit set every stage's tail. The bias cell now has K = 16 with eight units on the 1x side and 128 on the 16x side, and twelve separate NB reference units, at a cost of 0.25 mA (doc/design_failures.rst, "Chain gain spread by the common bias"). The active current rose from 0.53 to 0.78 mA. The bias bench prints the IREF pin's voltage: 0.60, 0.68 and 0.52 V at tt, slow and fast (schematic, probe run of `signoff sim signoff/atil.toml bias` on commit f3ca06c).
+The 30 gain samples at tt read 50.14 to 51.52 dB, mean 50.82 dB and sigma 0.34 dB. On the extracted core of commit 8c453b3 the same 30 samples read 48.53 to 53.89 dB (sigma 1.31 dB), because one constant-gm core with K = 4 and one NB reference unit set every stage's tail. The bias cell now has K = 16 with eight units on the 1x side and 128 on the 16x side, and twelve separate NB reference units, at a cost of 0.25 mA (doc/design_failures.rst, "Chain gain spread by the common bias"). The active current rose from 0.53 to 0.78 mA. The bias bench prints the IREF pin's voltage: 0.60, 0.68 and 0.52 V at tt, slow and fast (schematic, probe run of `signoff sim signoff/atil.toml bias` with the bias bench as committed in 58fca4f, before that commit was made).
 
 The trim readings and sweep levels of rssi_trim now last until the RSSI reads within 0.5 mV of settled at slow (6 and 6.75 us for the two trim levels, 6 us a sweep level and 9.5 us at 30 and 35 dB), and every judging run takes its own trim, because no run is kept for another. The slope and intercept codes at slow moved from 10 and 46 to 9 and 48 with the longer levels. isum_regulation is now read from the sweeps of every judging run of rssi_trimmed, in place of the drift bench.
 
