@@ -70,19 +70,22 @@ xit4p SLP4T SLP4B VDD VDD sg13_lv_pmos w=1u l=0.2u
 * Output sense, SLP1 and SLP0 pick a fine tap. It feeds only the second
 * filter pole, so no DC current flows and the gate resistance adds to that
 * pole's resistor. The taps span 0.25 to 0.95 V, hence transmission gates,
-* sized for about 2 kOhm each at 0.6 V at slow.
-xf0p fine0 SLP0T fsel0 VDD sg13_lv_pmos w=32u l=0.13u
-xf0n fine0 SLP0B fsel0 VSS sg13_lv_nmos w=16u l=0.13u
-xf1p fine1 SLP0B fsel0 VDD sg13_lv_pmos w=32u l=0.13u
-xf1n fine1 SLP0T fsel0 VSS sg13_lv_nmos w=16u l=0.13u
-xf2p fine2 SLP0T fsel1 VDD sg13_lv_pmos w=32u l=0.13u
-xf2n fine2 SLP0B fsel1 VSS sg13_lv_nmos w=16u l=0.13u
-xf3p OUT SLP0B fsel1 VDD sg13_lv_pmos w=32u l=0.13u
-xf3n OUT SLP0T fsel1 VSS sg13_lv_nmos w=16u l=0.13u
-xf4p fsel0 SLP1T OUTSENSE VDD sg13_lv_pmos w=32u l=0.13u
-xf4n fsel0 SLP1B OUTSENSE VSS sg13_lv_nmos w=16u l=0.13u
-xf5p fsel1 SLP1B OUTSENSE VDD sg13_lv_pmos w=32u l=0.13u
-xf5n fsel1 SLP1T OUTSENSE VSS sg13_lv_nmos w=16u l=0.13u
+* at most 3.5 kOhm each at slow, -40 C and 1.08 V (near 0.55 V).
+* The gates are drawn in 8 um fingers. As single fingers of 32 um and 16 um
+* the model gave each gate 72 kOhm at 0.66 V there, which slowed the second
+* pole at that RSSI level about twofold.
+xf0p fine0 SLP0T fsel0 VDD sg13_lv_pmos w=32u l=0.13u ng=4
+xf0n fine0 SLP0B fsel0 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xf1p fine1 SLP0B fsel0 VDD sg13_lv_pmos w=32u l=0.13u ng=4
+xf1n fine1 SLP0T fsel0 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xf2p fine2 SLP0T fsel1 VDD sg13_lv_pmos w=32u l=0.13u ng=4
+xf2n fine2 SLP0B fsel1 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xf3p OUT SLP0B fsel1 VDD sg13_lv_pmos w=32u l=0.13u ng=4
+xf3n OUT SLP0T fsel1 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xf4p fsel0 SLP1T OUTSENSE VDD sg13_lv_pmos w=32u l=0.13u ng=4
+xf4n fsel0 SLP1B OUTSENSE VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xf5p fsel1 SLP1B OUTSENSE VDD sg13_lv_pmos w=32u l=0.13u ng=4
+xf5n fsel1 SLP1T OUTSENSE VSS sg13_lv_nmos w=16u l=0.13u ng=2
 
 * Input sense, SLP4 to SLP2 pick a coarse tap. The path carries no current
 * and sits at the reference, where a lone PMOS conducts at every corner and
