@@ -108,6 +108,55 @@ def settle_differences(t, y, starts, short, long, width=1e-6):
     return [a - b for a, b in zip(cut, settled)]
 
 
+def _integral_at(t, y, area, times):
+    """Integral of the piecewise-linear trace from t[0] to each of times."""
+    index = np.clip(np.searchsorted(t, times, side="right") - 1, 0, t.size - 2)
+    value = np.interp(times, t, y)
+    return area[index] + (times - t[index]) * 0.5 * (y[index] + value)
+
+
+def window_settle_time(t, y, start, stop, tolerance, width=1e-6, step=10e-9):
+    """Time after start from which the mean over the last `width` seconds stays
+    within tolerance of that mean at stop.
+
+    The window mean is taken every `step` from start + width to stop, and the
+    last exit from the band is interpolated. A level never outside the band
+    returns width, the shortest level that can be read.
+    """
+    t, y = _check_trace(t, y)
+    _window(t, start, stop)
+    if tolerance <= 0 or width <= 0 or step <= 0:
+        raise MeasureError("tolerance, width and step must be positive")
+    if stop - start < width:
+        raise MeasureError(f"level of {stop - start:g} s is shorter than the {width:g} s window")
+
+    # trailing window means up to the level's end
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+    count = int(np.floor((stop - start - width) / step + 1e-9))
+    ends = np.append(start + width + step * np.arange(count + 1), stop)
+    ends = np.unique(np.minimum(ends, stop))
+    means = (_integral_at(t, y, area, ends) - _integral_at(t, y, area, ends - width)) / width
+    final = means[-1]
+
+    # last exit from the band
+    outside = np.nonzero(np.abs(means - final) > tolerance)[0]
+    if outside.size == 0:
+        return float(width)
+    last = outside[-1]
+    target = final + np.sign(means[last] - final) * tolerance
+    fraction = (target - means[last]) / (means[last + 1] - means[last])
+    return float(ends[last] + fraction * (ends[last + 1] - ends[last]) - start)
+
+
+def level_settle_times(t, y, starts, stops, tolerance, width=1e-6):
+    """window_settle_time of each level, from starts[k] to stops[k]."""
+    starts, stops = list(starts), list(stops)
+    if not starts or len(starts) != len(stops):
+        raise MeasureError("starts and stops of the levels do not pair up")
+    return [window_settle_time(t, y, start, stop, tolerance, width)
+            for start, stop in zip(starts, stops)]
+
+
 def largest_magnitude(values):
     """The largest |value|, which fails on a missing or non-finite value."""
     value, _ = worst(values, 0.0)

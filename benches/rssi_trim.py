@@ -106,6 +106,23 @@ def parse_temperatures(text):
     return temps
 
 
+def trim_part(folder, header, netlist):
+    """The production trim at 27 C and 1.2 V, each reading its own run."""
+    trim_header = spice.header_at(header, temp=27, vdd=1.2)
+    count = [0]
+
+    def read(slope_code, intercept_code):
+        count[0] += 1
+        print(f"rssi_trim: trim reading {count[0]} at slope {slope_code}, intercept {intercept_code}",
+              file=sys.stderr)
+        table = simulate(folder, f"trim{count[0]}", trim_header, netlist, TRIM_MV, TRIM_LEVEL_S,
+                         slope_code, intercept_code)
+        return rssi_readings(table, TRIM_LEVEL_S)
+
+    # The judging sweep follows the trim, so the trim's own check reading is left out.
+    return trim.run_trim(read, log=lambda text: print(text, file=sys.stderr), check=False)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--temps", type=parse_temperatures,
@@ -118,20 +135,7 @@ def main(argv=None):
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
     spice.write_spiceinit(folder)
-    trim_header = spice.header_at(header, temp=27, vdd=1.2)
-    count = [0]
-
-    # trim at 27 C and 1.2 V, each reading its own run
-    def read(slope_code, intercept_code):
-        count[0] += 1
-        print(f"rssi_trim: trim reading {count[0]} at slope {slope_code}, intercept {intercept_code}",
-              file=sys.stderr)
-        table = simulate(folder, f"trim{count[0]}", trim_header, netlist, TRIM_MV, TRIM_LEVEL_S,
-                         slope_code, intercept_code)
-        return rssi_readings(table, TRIM_LEVEL_S)
-
-    # The sweep below judges the trimmed part, so the trim's own check reading is left out.
-    result = trim.run_trim(read, log=lambda text: print(text, file=sys.stderr), check=False)
+    result = trim_part(folder, header, netlist)
     first = result.readings[0]
     raw = trim.error_db(np.array(TRIM_MV) * 1e-3, np.array(first[2:]))
     print(f"slope_code = {result.slope_code}")
