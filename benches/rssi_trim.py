@@ -13,19 +13,15 @@ from atil import measure, spice, trim  # noqa: E402
 TRIM_MV = (trim.LOW_INPUT * 1e3, trim.HIGH_INPUT * 1e3)
 SWEEP_MV = tuple(1.0 * 10 ** (db / 20) for db in range(0, 41, 5))
 
-# Each level is held until its last 1 us reads within 0.5 mV of the settled
-# RSSI at slow, which leaves 0.1 mV to the 0.6 mV allowed (rssi_long at slow,
-# doc/design_failures.rst, "Trim and benches"). The trim's first level starts
-# from the operating point with no signal, and its 100 mV level is a 30 dB
-# step. At slow, -40 C and 1.08 V the RSSI settles with a time constant of
-# about 1.6 us where it reads near 0.66 V, against 0.7 us elsewhere, and the
-# trimmed part reads there between its 30 dB and 35 dB levels.
-TRIM_LEVEL_S = (6e-6, 6.75e-6)
-SWEEP_STEP_S = 6e-6
-SWEEP_SLOW_S = 9.5e-6
-SWEEP_SLOW_DB = (30, 35)
-SWEEP_LEVEL_S = tuple(SWEEP_SLOW_S if round(20 * np.log10(level)) in SWEEP_SLOW_DB else SWEEP_STEP_S
-                      for level in SWEEP_MV)
+# Each level lasts until the mean over its last 1 us stays within 0.5 mV of
+# the same level held 20 us, in the slowest of the rssi_long runs on commit
+# 0f1336c at the mid codes and at the trimmed codes: slow, tt and fast for the
+# trim levels at 27 C and 1.2 V, slow at -40 C and at 85 C with 1.08 V for the
+# sweep (doc/design_failures.rst, "Level lengths from long runs"). The first
+# level of each run starts from the operating point with no signal, and the
+# trim's 100 mV level is a 30 dB step.
+TRIM_LEVEL_S = (6.0e-6, 6.4e-6)
+SWEEP_LEVEL_S = (5.7e-6, 4.9e-6, 5.0e-6, 5.0e-6, 5.1e-6, 5.1e-6, 5.1e-6, 5.0e-6, 5.0e-6)
 WINDOW_S = 1e-6
 ISUM_PROBES = ("xdut.xrssi.sense", "xdut.xrssi.vref")
 

@@ -153,3 +153,104 @@ def test_long_bench_compare_with_offset(monkeypatch):
 def test_long_levels_cover_the_bench_lengths(monkeypatch):
     monkeypatch.setattr(rssi_long, "LONG_LEVEL_S", 20e-6)
     assert rssi_long.long_lengths((6e-6, 25e-6)) == (20e-6, 25e-6)
+
+
+def entry(step, tau, width=1e-6, tolerance=0.5e-3):
+    """Level length at which the 1 us mean of step exp(-t/tau) comes within tolerance."""
+    return tau * np.log(abs(step) * tau * (np.exp(width / tau) - 1) / (width * tolerance))
+
+
+def bumps(first, second, level=0.5, length=20e-6):
+    """A settled level with a 0.5 us bump of first volts at 3 us and of second at 6 us."""
+    t = np.linspace(0, length, 20001)
+    y = np.full_like(t, level)
+    y[(t > 3e-6) & (t < 3.5e-6)] += first
+    y[(t > 6e-6) & (t < 6.5e-6)] += second
+    return t, y
+
+
+def test_window_settle_time_of_exponential():
+    tau = 0.8e-6
+    t = np.linspace(0, 20e-6, 200001)
+    print("settle: entry of a 60 mV exponential into 0.5 mV")
+    rising = measure.window_settle_time(t, 0.6 - 0.06 * np.exp(-t / tau), 0, 20e-6, 0.5e-3)
+    falling = measure.window_settle_time(t, 0.6 + 0.06 * np.exp(-t / tau), 0, 20e-6, 0.5e-3)
+    assert rising == pytest.approx(entry(0.06, tau), rel=1e-4)
+    assert falling == pytest.approx(entry(0.06, tau), rel=1e-4)
+    assert rising == pytest.approx(4.3814e-6, rel=1e-4)
+    slower = measure.window_settle_time(t, 0.6 - 0.06 * np.exp(-t / (2 * tau)), 0, 20e-6, 0.5e-3)
+    assert slower == pytest.approx(entry(0.06, 2 * tau), rel=1e-3)
+
+
+def test_window_settle_time_follows_tolerance_and_width():
+    tau = 0.8e-6
+    t = np.linspace(0, 20e-6, 200001)
+    y = 0.4 + 0.03 * np.exp(-t / tau)
+    loose = measure.window_settle_time(t, y, 0, 20e-6, 1e-3)
+    narrow = measure.window_settle_time(t, y, 0, 20e-6, 0.5e-3, width=0.5e-6)
+    assert loose == pytest.approx(entry(0.03, tau, tolerance=1e-3), rel=1e-4)
+    assert narrow == pytest.approx(entry(0.03, tau, width=0.5e-6), rel=1e-4)
+
+
+def test_window_settle_time_last_excursion_decides_in_both_orders():
+    # A 0.5 us bump of h leaves the band until the window holds 0.5 mV x 1 us / |h| of it.
+    t, y = bumps(2e-3, -3e-3)
+    assert measure.window_settle_time(t, y, 0, 20e-6, 0.5e-3) == pytest.approx(
+        (6.5 + 1 - 0.5 / 3) * 1e-6, abs=5e-9)
+    t, y = bumps(-3e-3, 2e-3)
+    assert measure.window_settle_time(t, y, 0, 20e-6, 0.5e-3) == pytest.approx(
+        (6.5 + 1 - 0.5 / 2) * 1e-6, abs=5e-9)
+
+
+def test_window_settle_time_of_a_settled_level():
+    t = np.linspace(0, 5e-6, 501)
+    assert measure.window_settle_time(t, np.full_like(t, 0.3), 0, 5e-6, 0.5e-3) == pytest.approx(1e-6)
+
+
+def test_window_settle_time_rejects_bad_input():
+    t = np.linspace(0, 20e-6, 2001)
+    y = 0.5 + 0.01 * np.exp(-t / 1e-6)
+    with pytest.raises(MeasureError):
+        measure.window_settle_time(t, y, 0, 21e-6, 0.5e-3)
+    with pytest.raises(MeasureError):
+        measure.window_settle_time(t, y, 5e-6, 5.5e-6, 0.5e-3)
+    with pytest.raises(MeasureError):
+        measure.window_settle_time(t, y, 0, 20e-6, 0.0)
+    y[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.window_settle_time(t, y, 0, 20e-6, 0.5e-3)
+
+
+def test_level_settle_times_of_two_levels():
+    tau, length = 0.8e-6, 20e-6
+    t, y = settling([0.35, 0.65], tau, length)
+    print("settle: settling times of two written levels")
+    times = measure.level_settle_times(t, y, [0.0, length], [length, 2 * length], 0.5e-3)
+    assert times[0] == pytest.approx(entry(0.35 - 0.1, tau), rel=1e-3)
+    assert times[1] == pytest.approx(entry(0.65 - 0.35, tau), rel=1e-3)
+    assert times[1] > times[0]
+
+
+def test_level_settle_times_need_paired_levels():
+    t, y = settling([0.35, 0.65], 0.8e-6, 20e-6)
+    with pytest.raises(MeasureError):
+        measure.level_settle_times(t, y, [0.0, 20e-6], [20e-6], 0.5e-3)
+    with pytest.raises(MeasureError):
+        measure.level_settle_times(t, y, [], [], 0.5e-3)
+
+
+def test_long_bench_settle_times_with_offset(monkeypatch):
+    monkeypatch.setattr(rssi_long, "LONG_LEVEL_S", 20e-6)
+    tau = 0.8e-6
+    t, y = settling([0.5, 0.3], tau, 20e-6)
+    time, rssi = np.concatenate(([0.0], t + 4e-6)), np.concatenate(([0.1], y))
+    print("settle: the long bench's settling times after a 4 us lead-in")
+    times = rssi_long.settle_times(time, rssi, (5e-6, 6e-6), 4e-6)
+    assert times == pytest.approx([entry(0.4, tau), entry(0.2, tau)], rel=1e-3)
+
+
+def test_long_bench_sequences():
+    assert rssi_long.parse_sequences("sweep_trimmed,trim_mid") == ["sweep_trimmed", "trim_mid"]
+    for text in ("", "sweep", "trim_mid,sweeps_mid", ","):
+        with pytest.raises(ValueError):
+            rssi_long.parse_sequences(text)
