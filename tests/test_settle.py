@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from atil import measure, spice
+from atil import measure, spice, trim
 from atil.measure import MeasureError
 
 sys.path.insert(0, os.path.join(spice.ROOT, "benches"))
@@ -254,3 +254,36 @@ def test_long_bench_sequences():
     for text in ("", "sweep", "trim_mid,sweeps_mid", ","):
         with pytest.raises(ValueError):
             rssi_long.parse_sequences(text)
+
+
+def test_long_bench_on_a_synthetic_part(tmp_path, monkeypatch, capsys):
+    from test_trim_readings import environment, figures, part
+
+    run, read = part(0.10, 0.02, lambda temp, level: 0.0)
+    monkeypatch.setattr(spice, "run", run)
+    environment(monkeypatch, str(tmp_path))
+    print("settle: the long bench on a part that settles with 0.2 us")
+    assert rssi_long.main(["--sequences", "trim_mid,trim_trimmed,sweep_trimmed"]) == 0
+    printed = figures(capsys.readouterr().out)
+
+    # the sweep runs at the codes of the bench's own trim
+    expected = trim.run_trim(read, log=lambda _: None, check=False)
+    assert printed["slope_code"] == expected.slope_code != 16
+    assert printed["intercept_code"] == expected.intercept_code
+    law = trim.TrimLaw()
+    gain = law.gain(expected.slope_code) * 1.10
+    step = 12e-3 * 5 * gain
+    assert printed["sweep_trimmed_20db_settle_us"] == pytest.approx(entry(step, 0.2e-6) * 1e6, rel=2e-3)
+    assert printed["sweep_trimmed_05db_settle_us"] < printed["trim_trimmed_100mv_settle_us"]
+    assert printed["settle_err_mv"] < 0.01
+    assert "drift_settle_err_mv" not in printed and "sweep_mid_00db_diff_mv" not in printed
+    runs = sorted(name for name in os.listdir(tmp_path) if "_long_" in name)
+    assert runs == ["sweep_long_trimmed.txt", "trim_long_mid.txt", "trim_long_trimmed.txt"]
+
+
+def test_long_bench_refuses_unknown_sequences(tmp_path, monkeypatch):
+    from test_trim_readings import environment
+
+    environment(monkeypatch, str(tmp_path))
+    with pytest.raises(SystemExit):
+        rssi_long.main(["--sequences", "sweep_trimed"])
