@@ -14,12 +14,10 @@ TRIM_MV = (trim.LOW_INPUT * 1e3, trim.HIGH_INPUT * 1e3)
 SWEEP_MV = tuple(1.0 * 10 ** (db / 20) for db in range(0, 41, 5))
 
 # Each level lasts until the mean over its last 1 us stays within 0.5 mV of
-# the same level held 20 us, in the slowest of the rssi_long runs on commit
-# 0f1336c at the mid codes and at the trimmed codes: slow, tt and fast for the
-# trim levels at 27 C and 1.2 V, slow at -40 C and at 85 C with 1.08 V for the
-# sweep (doc/design_failures.rst, "Level lengths from long runs"). The first
-# level of each run starts from the operating point with no signal, and the
-# trim's 100 mV level is a 30 dB step.
+# the same level held 20 us, in the slowest of the rssi_long runs at mid and
+# at trimmed codes (doc/design_failures.rst, "Level lengths from long runs").
+# The first level of each run starts from the operating point with no signal,
+# and the trim's 100 mV level is a 30 dB step.
 TRIM_LEVEL_S = (6.0e-6, 6.4e-6)
 SWEEP_LEVEL_S = (5.7e-6, 4.9e-6, 5.0e-6, 5.0e-6, 5.1e-6, 5.1e-6, 5.1e-6, 5.0e-6, 5.0e-6)
 WINDOW_S = 1e-6

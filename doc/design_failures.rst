@@ -650,6 +650,98 @@ Trimmed RSSI low at 85 C and 1.08 V
    at 1 mV and 6 mV low at 100 mV, from the chain gain that falls when cold
    (see "Temperature drift left by the chain gain").
 
+Slow settling near mid-rail at slow
+   At slow, -40 C and 1.08 V the RSSI settled with a time constant of about
+   1.6 us where it read near 0.66 V, against about 0.7 us at other levels,
+   so the 30 dB and 35 dB levels of the rssi_trim sweep had to last 9.5 us
+   (see "Trim and sweep read before the RSSI settled"). The slow part came
+   from the transmission gates that pick the fine tap for the second filter
+   pole (xf0p to xf5n in atil_rfb). Their PMOS devices were single fingers of
+   32 um and their NMOS devices single fingers of 16 um, which the model
+   conducts far worse than the same width in narrow fingers (see "Wide single
+   fingers are not a sum of narrow ones"). Two gates in series carry OUTSENSE,
+   and near mid-rail, cold and at low supply, they added up to about
+   140 kOhm to the 82 kOhm resistor of the second pole. The gates are now
+   drawn in 8 um fingers (ng=4 on the PMOS, ng=2 on the NMOS).
+
+   The table gives the small-signal resistance of one gate against the
+   voltage of its channel (ac probe at 1 kHz of one gate, schematic).
+
+   ===================  ========  =======  =======  =======  =======
+   condition            fingers   0.55 V   0.60 V   0.66 V   0.70 V
+   ===================  ========  =======  =======  =======  =======
+   slow, -40 C, 1.08 V  one       3.0 k    17.1 k   72.2 k   21.5 k
+   slow, -40 C, 1.08 V  8 um      3.4 k    2.0 k    0.69 k   0.43 k
+   slow, 27 C, 1.08 V   one       1.5 k    4.8 k    11.3 k   5.2 k
+   tt, -40 C, 1.08 V    one       1.1 k    3.3 k    6.8 k    2.7 k
+   tt, 27 C, 1.2 V      one       0.21 k   0.32 k   0.58 k   0.77 k
+   ===================  ========  =======  =======  =======  =======
+
+   The block probe below drives atil_rssi with the stand-ins of the
+   rssi_block deck and steps the summed current by 2 uA (about 60 mV at the
+   RSSI) every 8 us from 27.4 uA, without ripple. The time constant is fitted
+   from 1 us to 3.5 us after each step (slow corner, schematic). With the
+   gates in fingers it no longer depends on the level, so nothing else in
+   atil_rssi or atil_tia adds a slow part.
+
+   ===========  ===================  ===============  ===============
+   codes        RSSI                 before           after
+   ===========  ===================  ===============  ===============
+   16 and 32    0.30 to 0.54 V       0.81 to 0.84 us  0.81 to 0.84 us
+   16 and 32    0.60 V               1.02 us          0.83 us
+   16 and 32    0.66 V               1.75 us          0.82 us
+   16 and 32    0.72 V               0.92 us          0.81 us
+   16 and 32    0.78 to 0.96 V       0.81 to 0.83 us  0.81 us
+   9 and 48     0.33 to 0.54 V       0.74 to 0.78 us  0.74 to 0.79 us
+   9 and 48     0.60 V               0.94 us          0.77 us
+   9 and 48     0.65 V               1.67 us          0.76 us
+   9 and 48     0.71 V               0.97 us          0.76 us
+   9 and 48     0.76 to 0.87 V       0.77 to 0.79 us  0.76 to 0.77 us
+   ===========  ===================  ===============  ===============
+
+   At tt and 27 C the same probe reads 0.65 us at every level before and
+   after.
+
+   The rows that the RSSI path sets moved as below. The block rows come from
+   ``signoff sim signoff/atil.toml rssi_loop rssi_block --corner tt,slow,fast
+   -j 3`` on the schematic, before on commit 44e0786 and after on commit
+   762d4e5. The macro rows come from ``signoff sim signoff/atil.toml BENCH
+   --corner CORNER`` on the extracted core, with the temperature and supply
+   named, after on commit 5a9cf9c with the lengths of "Level lengths from
+   long runs". Before, rssi_trim ran with the atil_rfb and the level lengths
+   of commit 44e0786 on a scratch configuration. The wake_up and idd_active
+   figures before are from the `.ci/run` of commit 54bbe3a.
+
+   ===============  ===================  =========  =========
+   row              where                before     after
+   ===============  ===================  =========  =========
+   rssi_stability   tt                   80.97 deg  81.45 deg
+   rssi_stability   slow                 82.75 deg  83.25 deg
+   rssi_stability   fast                 78.47 deg  78.95 deg
+   rssi_settle      tt                   2.47 us    2.47 us
+   rssi_settle      slow                 3.10 us    3.10 us
+   rssi_settle      fast                 1.96 us    1.96 us
+   rssi_ripple      tt                   1.02 mV    1.02 mV
+   rssi_ripple      slow                 0.78 mV    0.78 mV
+   rssi_ripple      fast                 1.36 mV    1.36 mV
+   rssi_trimmed     slow, -40 C, 1.08 V  0.986 dB   1.006 dB
+   isum_regulation  slow, -40 C, 1.08 V  0.769 mV   0.770 mV
+   rssi_trimmed     fast, 85 C, 1.08 V   1.069 dB   1.071 dB
+   isum_regulation  fast, 85 C, 1.08 V   1.083 mV   1.081 mV
+   rssi_trimmed     tt, -40 C, 1.08 V               0.407 dB
+   isum_regulation  tt, -40 C, 1.08 V               0.775 mV
+   idd_active       tt                   0.781 mA   0.781 mA
+   wake_up          slow                 7.39 us    7.39 us
+   ===============  ===================  =========  =========
+
+   With the lengths of commit 44e0786 the new circuit reads 0.986 dB and
+   0.769 mV at slow, -40 C and 1.08 V, so the shorter levels move the
+   trimmed error there by 0.02 dB. Their readings lie 0.22 to 0.38 mV below
+   those of the same levels held 20 us in the runs of "Level lengths from
+   long runs". At slow, 85 C and 1.08 V the trimmed error reads 0.849 dB
+   and isum_regulation 1.336 mV, and the readings lie 0.20 to 0.33 mV below
+   those of the long levels.
+
 Trim and benches
 ----------------
 
@@ -715,40 +807,30 @@ Trim and sweep read before the RSSI settled
                               after 4 us at 0.1 mV
    =========================  ===========================  ======================
 
-   At slow, -40 C and 1.08 V the RSSI settles with a time constant of about
-   1.6 us where it reads near 0.66 V, against about 0.7 us at other levels.
-   The slow part follows the RSSI's own level, not the input's. At codes 16
-   and 32 it falls on the 30 dB level (0.667 V) and the drift bench's 30 mV
-   level (0.661 V). With the codes that the trim sets there (9 and 48) it falls
-   on the 35 dB level (0.660 V), whose reading still rose 1.15 mV in the last
-   0.5 us of a 6 us level (commit d307a94) and 0.13 mV with 9.5 us (commit
-   7895608), both rssi_trim at slow, -40 C and 1.08 V on branch settle,
-   extracted core. It therefore lies in the
-   amplifier or its feedback network. Its cause was not traced, so both
-   levels are held longer. At slow the other judging conditions (-40 C at
-   1.32 V, 27 C and 85 C) show no slow part, and no level's reading rises by
-   more than 0.19 mV in its last 0.5 us.
+   At slow, -40 C and 1.08 V the RSSI then settled with a time constant of
+   about 1.6 us where it read near 0.66 V, against about 0.7 us at other
+   levels. The slow part followed the RSSI's own level, not the input's. At
+   codes 16 and 32 it fell on the 30 dB level (0.667 V) and the drift bench's
+   30 mV level (0.661 V). With the codes that the trim sets there (9 and 48)
+   it fell on the 35 dB level (0.660 V), whose reading still rose 1.15 mV in
+   the last 0.5 us of a 6 us level (commit d307a94) and 0.13 mV with 9.5 us
+   (commit 7895608), both rssi_trim at slow, -40 C and 1.08 V on branch
+   settle, extracted core. Both levels were therefore held longer. The
+   cause was later found in the slope-trim string's transmission gates (see
+   "Slow settling near mid-rail at slow"), and the lengths now in use are
+   under "Level lengths from long runs". At slow the other judging
+   conditions (-40 C at 1.32 V, 27 C and 85 C) showed no slow part, and no
+   level's reading rose by more than 0.19 mV in its last 0.5 us.
 
    With these lengths the trim sets slope code 9 and intercept code 48 at
    slow, against 10 and 46 with 4 us levels in the run that the README
    records, and 16 and 33 at tt as before (rssi_trim, commit 7895608 of branch
    settle, extracted core).
 
-   The rssi_long bench records the comparison. It runs the level sequences of
-   rssi_trim and of the drift bench at codes 16 and 32 with every level held
-   for 20 us, and prints for every level the reading at the bench's own length
-   minus the reading at 20 us, the largest magnitude over rssi_trim's levels
-   (settle_err_mv) and over the drift bench's (drift_settle_err_mv), and
-   long_tail_mv, the largest change of a reading over the last 5 us of a long
-   level. You run it with a configuration that includes signoff/atil.toml and
-   adds the bench (command "python3 benches/rssi_long.py", the cells of
-   rssi_trim), for example::
-
-      signoff sim build/probe/long.toml rssi_long --corner slow -j 1 --out build/signoff/long
-
-   On the extracted core at commit 7895608 of branch settle it printed the
-   figures below in 29 minutes. A negative difference is a reading below the
-   settled one. The final design's figure comes from `make records`.
+   The rssi_long bench (see "Level lengths from long runs") recorded the
+   comparison at codes 16 and 32. On the extracted core at commit 7895608 of
+   branch settle it printed the figures below in 29 minutes. A negative
+   difference is a reading below the settled one.
 
    ===================================  ==========================================
    run                                  reading at its length minus at 20 us
@@ -761,6 +843,85 @@ Trim and sweep read before the RSSI settled
    drift_settle_err_mv                  0.435 mV
    long_tail_mv                         0.034 mV
    ===================================  ==========================================
+
+Level lengths from long runs
+   With the transmission gates of atil_rfb in fingers (see "Slow settling
+   near mid-rail at slow"), the level lengths of rssi_trim were set again
+   from long runs. Every level of a run was held 20 us. For each level the
+   bench took the time after which the mean over the last 1 us stays within
+   0.5 mV of its value at 20 us (``<level>_settle_us``). Each length is the
+   longest of these times over the runs, rounded up to 0.1 us, which leaves
+   0.1 mV of the 0.6 mV (0.05 dB) allowed.
+
+   The runs used a scratch configuration under build/probe/ that includes
+   signoff/atil.toml and adds rssi_long as three benches with the options
+   ``--sequences trim_mid,trim_trimmed,sweep_trimmed``,
+   ``--sequences sweep_mid`` and ``--sequences sweep_trimmed``, for example::
+
+      signoff sim build/probe/long.toml long_trimmed --corner slow --at temp=85 --at vdd=1.08 -j 1
+
+   Every run simulated the extracted core at commit 0f1336c of branch
+   settle. The trimmed codes are those that the bench's own trim set, as in
+   a judging run of rssi_trim. The trim reads both levels at intercept code
+   32, at slope code 16 and then at the slope code it chose.
+
+   ======  =================================  =================================
+   level   settling time (us)                 length
+   ======  =================================  =================================
+   3 mV    4.95 (tt, codes 16/32)             6.0 us
+           5.94 (slow, 16/32), 5.53 (9/32)
+           4.11 (fast, 16/32), 4.15 (24/32)
+   100 mV  5.36 (tt, codes 16/32)             6.4 us
+           6.36 (slow, 16/32), 5.92 (9/32)
+           4.41 (fast, 16/32), 4.43 (24/32)
+   ======  =================================  =================================
+
+   The trim levels above run at 27 C and 1.2 V with each corner's process,
+   from the operating point with no signal. The sweep levels below run at
+   the temperature and supply named, with the codes that the trim set there
+   and at mid codes.
+
+   ======  ==========  ==========  ==========  ==========  ==========  ==========  ======
+   input   slow,       slow,       slow,       slow,       tt, -40 C,  fast,       length
+           -40 C,      -40 C,      85 C,       85 C,       1.08 V,     -40 C,
+           1.08 V,     1.08 V,     1.08 V,     1.08 V,     16/33       1.08 V,
+           16/32       9/48        16/32       9/48                    24/15
+   ======  ==========  ==========  ==========  ==========  ==========  ==========  ======
+   1 mV    5.62        5.22        5.45        5.08        4.71        3.94        5.7 us
+   5 dB    4.89        4.53        4.87        4.52        4.13        3.48        4.9 us
+   10 dB   4.94        4.58        4.87        4.52        4.16        3.48        5.0 us
+   15 dB   4.98        4.62        4.95        4.56        4.18        3.52        5.0 us
+   20 dB   5.10        4.67        4.96        4.58        4.20        3.54        5.1 us
+   25 dB   5.07        4.80        4.99        4.62        4.24        3.56        5.1 us
+   30 dB   5.05        4.75        4.98        4.61        4.27        3.55        5.1 us
+   35 dB   4.99        4.68        4.94        4.60        4.21        3.54        5.0 us
+   40 dB   4.96        4.65        4.91        4.58        4.18        3.50        5.0 us
+   ======  ==========  ==========  ==========  ==========  ==========  ==========  ======
+
+   The slowest levels are those at mid codes at slow, where the slope is
+   about 13.3 mV/dB and each 5 dB step is largest. Before the fix the same
+   run at slow, -40 C, 1.08 V and codes 9 and 48 read 5.23, 4.54, 4.58,
+   4.62, 4.66, 4.76, 5.69, 8.92 and 5.24 us, with a time constant of
+   1.66 us on the 35 dB level (0.665 V) against 0.74 us after (same command
+   on a scratch configuration with the atil_rfb of commit 44e0786, extracted
+   core).
+
+   A judging run of rssi_trim now simulates 12.4 us for each trim reading
+   and 45.9 us for its sweep, against 12.75 us and 61 us before. The trim
+   takes one reading at tt (slope code 16) and two at slow and fast, so a
+   judging run simulates 58.3 us at tt and 70.7 us at slow and fast,
+   against 73.75 and 86.5 us, and the 18 judging runs of a whole run
+   1,198 us against 1,480 us.
+
+   The rssi_long bench in `make records` runs the trim of a judging run
+   at its corner, then the trim levels at mid codes and at the trimmed
+   slope code, the sweep at mid codes and at the trimmed codes, and the
+   levels of the drift bench, every level held 20 us. It prints each
+   level's reading at the bench's own length minus that at 20 us
+   (``<level>_diff_mv``), each level's settling time, the largest
+   difference over rssi_trim's levels (settle_err_mv) and over the drift
+   bench's (drift_settle_err_mv), and long_tail_mv, the largest change of
+   a reading over the last 5 us of a long level.
 
 Judging runs shared one trim
    The trim bench kept its ngspice runs under build/cache/ngspice, keyed by a
@@ -801,12 +962,13 @@ CI over its time
    runs side by side one microsecond cost about 6.3 s of one core, against
    the 2.7 s on which the plan's estimate rests. The wake bench, whose deck
    did not change, took 1.53 times its time in the `.ci/run` of commit
-   8c453b3, so the machine was also slower that day. Two causes are in the
-   design's reach and are not fixed yet: the 30 and 35 dB sweep levels last
-   9.5 us instead of 6 us because of the slow RSSI settling near 0.66 V at
-   slow (see "Trim and sweep read before the RSSI settled"), and the wake
-   bench, whose three runs are single decks of about 11 minutes, starts after
-   the duty samples and ends the run alone for 5 minutes.
+   8c453b3, so the machine was also slower that day. Two causes were in the
+   design's reach. The 30 and 35 dB sweep levels lasted 9.5 us instead of
+   6 us because of the slow RSSI settling near 0.66 V at slow, which is now
+   fixed, and the levels now give the 18 judging runs about 1,200 us (see
+   "Level lengths from long runs"). The wake bench, whose three runs are
+   single decks of about 11 minutes, starts after the duty samples and ends
+   the run alone for 5 minutes, which is not changed yet.
 
 Open failures
 -------------
