@@ -15,11 +15,10 @@ GAIN_MV = 0.1
 GAIN_S = 4e-6
 LEVELS_MV = [1.0, 3.0, 10.0, 30.0, 100.0]
 # Each RSSI level is held until its last 1 us reads within 0.5 mV of the
-# settled RSSI at slow (rssi_long at slow, doc/design_failures.rst, "Trim and
-# benches"). The steps are 10 dB, and the first follows 4 us of the gain
-# level. At slow and -40 C the 30 mV level reads near 0.66 V, where the RSSI
-# settles with a time constant of about 1.6 us.
-LEVEL_S = (6e-6, 6e-6, 6e-6, 10.5e-6, 6e-6)
+# settled RSSI at slow (rssi_long at slow, doc/design_failures.rst, "Level
+# lengths from long runs"). The steps are 10 dB, and the first follows 4 us of
+# the gain level.
+LEVEL_S = (6e-6,) * 5
 WINDOW_S = 1e-6
 TEMPERATURES = [-40, 85]
 

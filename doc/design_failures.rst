@@ -730,6 +730,10 @@ Slow settling near mid-rail at slow
    isum_regulation  fast, 85 C, 1.08 V   1.083 mV   1.081 mV
    rssi_trimmed     tt, -40 C, 1.08 V               0.407 dB
    isum_regulation  tt, -40 C, 1.08 V               0.775 mV
+   rssi_trimmed     slow, -40 C, 1.32 V             0.726 dB
+   isum_regulation  slow, -40 C, 1.32 V             0.491 mV
+   rssi_trimmed     fast, -40 C, 1.08 V             0.525 dB
+   isum_regulation  fast, -40 C, 1.08 V             0.772 mV
    idd_active       tt                   0.781 mA   0.781 mA
    wake_up          slow                 7.39 us    7.39 us
    ===============  ===================  =========  =========
@@ -921,7 +925,33 @@ Level lengths from long runs
    (``<level>_diff_mv``), each level's settling time, the largest
    difference over rssi_trim's levels (settle_err_mv) and over the drift
    bench's (drift_settle_err_mv), and long_tail_mv, the largest change of
-   a reading over the last 5 us of a long level.
+   a reading over the last 5 us of a long level. The option ``--sequences``
+   runs only some of these, as in the runs above.
+
+   ``signoff sim records/atil_records.toml rssi_long --corner slow -j 1``
+   on commit 5a9cf9c (extracted core) took 3,333 s of one core on the
+   shared machine and printed the figures below. The trim set codes 9 and
+   48. A negative difference is a reading below the settled one.
+
+   ===============================  ============================================
+   run                              reading at its length minus at 20 us
+   ===============================  ============================================
+   trim, codes 16 and 32            -0.456 and -0.479 mV
+   trim, codes 9 and 32             -0.236 and -0.297 mV
+   sweep, codes 16 and 32           -0.444, -0.490, -0.458, -0.488, -0.497,
+                                    -0.482, -0.467, -0.495, -0.476 mV
+   sweep, codes 9 and 48            -0.224, -0.282, -0.271, -0.288, -0.270,
+                                    -0.334, -0.314, -0.325, -0.315 mV
+   drift, 1, 3, 10, 30 and 100 mV   -0.276, -0.199, -0.311, -0.038, -0.283 mV
+   settle_err_mv                    0.497 mV
+   drift_settle_err_mv              0.311 mV
+   long_tail_mv                     0.029 mV
+   ===============================  ============================================
+
+   The drift bench then still held its 30 mV level for 10.5 us. Its levels
+   settle in 5.38 to 5.64 us in the same run, so every level now lasts
+   6 us, and on the same waveform the 30 mV level cut at 6 us reads
+   0.280 mV low.
 
 Judging runs shared one trim
    The trim bench kept its ngspice runs under build/cache/ngspice, keyed by a
