@@ -13,19 +13,13 @@ from atil import measure, spice, trim  # noqa: E402
 TRIM_MV = (trim.LOW_INPUT * 1e3, trim.HIGH_INPUT * 1e3)
 SWEEP_MV = tuple(1.0 * 10 ** (db / 20) for db in range(0, 41, 5))
 
-# Each level is held until its last 1 us reads within 0.5 mV of the settled
-# RSSI at slow, which leaves 0.1 mV to the 0.6 mV allowed (rssi_long at slow,
-# doc/design_failures.rst, "Trim and benches"). The trim's first level starts
-# from the operating point with no signal, and its 100 mV level is a 30 dB
-# step. At slow, -40 C and 1.08 V the RSSI settles with a time constant of
-# about 1.6 us where it reads near 0.66 V, against 0.7 us elsewhere, and the
-# trimmed part reads there between its 30 dB and 35 dB levels.
-TRIM_LEVEL_S = (6e-6, 6.75e-6)
-SWEEP_STEP_S = 6e-6
-SWEEP_SLOW_S = 9.5e-6
-SWEEP_SLOW_DB = (30, 35)
-SWEEP_LEVEL_S = tuple(SWEEP_SLOW_S if round(20 * np.log10(level)) in SWEEP_SLOW_DB else SWEEP_STEP_S
-                      for level in SWEEP_MV)
+# Each level lasts until the mean over its last 1 us stays within 0.5 mV of
+# the same level held 20 us, in the slowest of the rssi_long runs at mid and
+# at trimmed codes (doc/design_failures.rst, "Level lengths from long runs").
+# The first level of each run starts from the operating point with no signal,
+# and the trim's 100 mV level is a 30 dB step.
+TRIM_LEVEL_S = (6.0e-6, 6.4e-6)
+SWEEP_LEVEL_S = (5.7e-6, 4.9e-6, 5.0e-6, 5.0e-6, 5.1e-6, 5.1e-6, 5.1e-6, 5.0e-6, 5.0e-6)
 WINDOW_S = 1e-6
 ISUM_PROBES = ("xdut.xrssi.sense", "xdut.xrssi.vref")
 
@@ -106,6 +100,23 @@ def parse_temperatures(text):
     return temps
 
 
+def trim_part(folder, header, netlist):
+    """The production trim at 27 C and 1.2 V, each reading its own run."""
+    trim_header = spice.header_at(header, temp=27, vdd=1.2)
+    count = [0]
+
+    def read(slope_code, intercept_code):
+        count[0] += 1
+        print(f"rssi_trim: trim reading {count[0]} at slope {slope_code}, intercept {intercept_code}",
+              file=sys.stderr)
+        table = simulate(folder, f"trim{count[0]}", trim_header, netlist, TRIM_MV, TRIM_LEVEL_S,
+                         slope_code, intercept_code)
+        return rssi_readings(table, TRIM_LEVEL_S)
+
+    # The judging sweep follows the trim, so the trim's own check reading is left out.
+    return trim.run_trim(read, log=lambda text: print(text, file=sys.stderr), check=False)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--temps", type=parse_temperatures,
@@ -118,20 +129,7 @@ def main(argv=None):
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
     spice.write_spiceinit(folder)
-    trim_header = spice.header_at(header, temp=27, vdd=1.2)
-    count = [0]
-
-    # trim at 27 C and 1.2 V, each reading its own run
-    def read(slope_code, intercept_code):
-        count[0] += 1
-        print(f"rssi_trim: trim reading {count[0]} at slope {slope_code}, intercept {intercept_code}",
-              file=sys.stderr)
-        table = simulate(folder, f"trim{count[0]}", trim_header, netlist, TRIM_MV, TRIM_LEVEL_S,
-                         slope_code, intercept_code)
-        return rssi_readings(table, TRIM_LEVEL_S)
-
-    # The sweep below judges the trimmed part, so the trim's own check reading is left out.
-    result = trim.run_trim(read, log=lambda text: print(text, file=sys.stderr), check=False)
+    result = trim_part(folder, header, netlist)
     first = result.readings[0]
     raw = trim.error_db(np.array(TRIM_MV) * 1e-3, np.array(first[2:]))
     print(f"slope_code = {result.slope_code}")
