@@ -46,11 +46,15 @@ xcut pg en_i cut VSS sg13_lv_nmos w=16u l=0.13u ng=2
 xmir1 cg pg VDD VDD sg13_lv_pmos w=192u l=6u ng=8
 xmir2 pg pg VDD VDD sg13_lv_pmos w=192u l=6u ng=8
 * about 1 kOhm sets 80 uA at tt and 27 C, wide for its own matching
-* A 4% share of rsil (+3100 ppm/K) lifts the cold end of the master current
-* against the hot by about 1%, which takes the chain gain's drift at -40 C
-* from -0.63 dB to about -0.4 dB at tt and slow.
-xrb rb rbs VSS rppd w=10.66u l=40.52u b=0
-xrbs rbs VSS VSS rsil w=4u l=23.7u b=0
+* RB is 60% rppd, 20% rhigh and 20% rsil, so it spreads about 13.5% over the
+* resistor corners where the stage loads spread 10.5%. At bcs the larger master
+* current moves the pairs toward moderate inversion and the couplings lose
+* more against the gate nodes, and the extra current makes up for both. The
+* tempcos of rhigh (-2300 ppm/K) and rsil (+3100 ppm/K) cancel, so from 27 C
+* to 85 C RB rises 1.8%, as it did when it was 96% rppd and 4% rsil.
+xrb rb rbh VSS rppd w=10.66u l=25.12u b=0
+xrbh rbh rbs VSS rhigh w=40u l=5.97u b=0
+xrbs rbs VSS VSS rsil w=4u l=120u b=0
 xcpg pg VDD cap_cmim w=6u l=6u
 
 * start-up
@@ -101,10 +105,14 @@ xnbs NB NR VSS VSS sg13_lv_nmos w=1u l=2u m=8
 * loop has twelve times the gain of one, and 2 pF left 33 degrees at fast.
 xcny ny VSS cap_cmim w=73u l=73u
 
-* stage cascode line, a quarter copy into about 80 kOhm above VCM, so the
-* stage pairs keep about 0.2 V of drain at any supply. This copy may leave
-* saturation at 1.08 V; that moves VCP a little and no other line.
-xmir4 VCP pg VDD VDD sg13_lv_pmos w=24u l=24u
+* stage cascode line, 2.5 uA into about 80 kOhm above VCM, so the stage
+* pairs keep about 0.2 V of drain at any supply
+* The source is a wide PMOS on a diode of its own, fed by an NB unit. A copy
+* from pg needs 0.3 V of drain at ss and 85 C, left saturation at 1.08 V and
+* took 0.35 dB off the chain there.
+xvcpn pv NB VSS VSS sg13_lv_nmos w=4u l=2u
+xvcpd pv pv VDD VDD sg13_lv_pmos w=80u l=1u ng=4
+xmir4 VCP pv VDD VDD sg13_lv_pmos w=20u l=1u
 xrvcp VCP VCM VSS rhigh w=0.5u l=29u b=0
 xcvcp VCP VSS cap_cmim w=30u l=30u
 
@@ -134,6 +142,7 @@ xoffng ng en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xoffcg cg en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xoffcgb cgb en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xoffpg pg en_i VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xoffpv pv en_i VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xoffnb NB en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xoffny ny en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xoffdrv drv en_i VDD VDD sg13_lv_pmos w=0.5u l=0.5u
