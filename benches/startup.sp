@@ -32,9 +32,9 @@ cfsb fsb 0 0.3p
 
 * resistance reference, the core's degeneration resistor in its three parts
 ical 0 rcal dc 10u
-xrcal rcal rcalh 0 rppd w=10.66u l=25.12u b=0
-xrcalh rcalh rcals 0 rhigh w=40u l=5.97u b=0
-xrcals rcals 0 0 rsil w=4u l=120u b=0
+xrcal rcal rcalh 0 rppd w=10.66u l=28.83u b=0
+xrcalh rcalh rcals 0 rhigh w=40u l=3.67u b=0
+xrcals rcals 0 0 rsil w=4u l=134.40u b=0
 
 .control
 set num_threads=1

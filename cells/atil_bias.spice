@@ -10,20 +10,24 @@ xenip en_i en_b VDD VDD sg13_lv_pmos w=1u l=0.2u
 
 * constant-gm core
 * Every stage tail copies this current, so its mismatch moves five stage gains
-* together. The 1x side is eight 20u/0.3u units, at the stage pairs' length and
-* current density so that the pairs' gm/ID follows the core's over
-* temperature, drawn as four instances of two fingers. K = 16 and eight times
-* the area give 0.6 mV of dVT against 81 mV of nUT ln K, 0.7% of the current,
-* where one unit and K = 4 gave 1.6 mV against 42 mV. The core runs at 80 uA.
-xcore1a ng ng VSS VSS sg13_lv_nmos w=40u l=0.3u ng=2
-xcore1b ng ng VSS VSS sg13_lv_nmos w=40u l=0.3u ng=2
-xcore1c ng ng VSS VSS sg13_lv_nmos w=40u l=0.3u ng=2
-xcore1d ng ng VSS VSS sg13_lv_nmos w=40u l=0.3u ng=2
+* together. The 1x side is eight 20u/0.6u units, drawn as four instances of
+* two fingers. K = 16 and this area give about 0.4 mV of dVT against 87 mV
+* across RB, where one 0.3 um unit and K = 4 gave 1.6 mV against 42 mV. The
+* core runs at 80 uA.
+* The units run at twice the stage pairs' inversion coefficient. Where the
+* current density rises (ss, bcs passives, 85 C) the pairs' gm/ID falls, and
+* the voltage across RB of a core nearer moderate inversion rises with it,
+* which holds their product. At the pairs' 0.3 um the chain read 1.7 dB more
+* at fast than at ss, bcs, 85 C and 1.08 V, and at 0.6 um 0.9 dB more.
+xcore1a ng ng VSS VSS sg13_lv_nmos w=40u l=0.6u ng=2
+xcore1b ng ng VSS VSS sg13_lv_nmos w=40u l=0.6u ng=2
+xcore1c ng ng VSS VSS sg13_lv_nmos w=40u l=0.6u ng=2
+xcore1d ng ng VSS VSS sg13_lv_nmos w=40u l=0.6u ng=2
 * 16x side, 128 units in four instances of 32 fingers
-xcore2a casc ng rb VSS sg13_lv_nmos w=640u l=0.3u ng=32
-xcore2b casc ng rb VSS sg13_lv_nmos w=640u l=0.3u ng=32
-xcore2c casc ng rb VSS sg13_lv_nmos w=640u l=0.3u ng=32
-xcore2d casc ng rb VSS sg13_lv_nmos w=640u l=0.3u ng=32
+xcore2a casc ng rb VSS sg13_lv_nmos w=640u l=0.6u ng=32
+xcore2b casc ng rb VSS sg13_lv_nmos w=640u l=0.6u ng=32
+xcore2c casc ng rb VSS sg13_lv_nmos w=640u l=0.6u ng=32
+xcore2d casc ng rb VSS sg13_lv_nmos w=640u l=0.6u ng=32
 * The 16x side is cascoded at the drain voltage of the 1x side. Without it,
 * drain-induced barrier lowering moves the master current by about 45 %/V.
 * The cascode's gain is boosted by a device on its own 10 uA copy, which holds
@@ -46,22 +50,22 @@ xcut pg en_i cut VSS sg13_lv_nmos w=16u l=0.13u ng=2
 xmir1 cg pg VDD VDD sg13_lv_pmos w=192u l=6u ng=8
 xmir2 pg pg VDD VDD sg13_lv_pmos w=192u l=6u ng=8
 * about 1 kOhm sets 80 uA at tt and 27 C, wide for its own matching
-* RB is 60% rppd, 20% rhigh and 20% rsil, so it spreads about 13.5% over the
-* resistor corners where the stage loads spread 10.5%. At bcs the larger master
-* current moves the pairs toward moderate inversion and the couplings lose
-* more against the gate nodes, and the extra current makes up for both. The
-* tempcos of rhigh (-2300 ppm/K) and rsil (+3100 ppm/K) cancel, so from 27 C
-* to 85 C RB rises 1.8%, as it did when it was 96% rppd and 4% rsil.
-xrb rb rbh VSS rppd w=10.66u l=25.12u b=0
-xrbh rbh rbs VSS rhigh w=40u l=5.97u b=0
-xrbs rbs VSS VSS rsil w=4u l=120u b=0
+* RB is 66% rppd, 12% rhigh and 22% rsil, so it spreads about 12.5% over the
+* resistor corners where the stage loads spread 10.5%. At bcs the couplings
+* lose more against the gate nodes and the loads' rsil share falls further
+* than rppd, and the extra master current makes up for both. rhigh
+* (-2300 ppm/K) and rsil (+3100 ppm/K) also set the master current's tempco,
+* which the chain gain's drift from 27 C to -40 C and 85 C needs.
+xrb rb rbh VSS rppd w=10.66u l=28.83u b=0
+xrbh rbh rbs VSS rhigh w=40u l=3.67u b=0
+xrbs rbs VSS VSS rsil w=4u l=134.40u b=0
 xcpg pg VDD cap_cmim w=6u l=6u
 
 * start-up
 * The sense copy (1/4 of the 1x unit) outweighs the 0.1 to 0.2 uA pull-up as soon
 * as the core runs. The pull-up is off in power-down, so the kick never fights the clamps.
 xkickp kick en_b VDD VDD sg13_lv_pmos w=0.15u l=40u
-xsense kick ng VSS VSS sg13_lv_nmos w=5u l=0.3u
+xsense kick ng VSS VSS sg13_lv_nmos w=5u l=0.6u
 xkick pg kick VSS VSS sg13_lv_nmos w=0.5u l=1u
 xkickoff kick en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
