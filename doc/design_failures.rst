@@ -168,10 +168,15 @@ Matching of the chain gain
    K = 16, eight 1x units, twelve NB units         50.90 dB  0.30 dB   50.40 to 51.50   50.00 to 51.81
    commit 44c56d6, as above with rsil in RB        50.82 dB  0.34 dB   50.14 to 51.52   49.81 to 51.83
    six 1x units, bias cell without mismatch        50.82 dB  0.11 dB   50.60 to 51.02   50.48 to 51.17
+   commit 039c5fa, 0.6 um core units, rhigh in RB  50.91 dB  0.29 dB   50.27 to 51.57   50.03 to 51.79
    ==============================================  ========  ========  ===============  ================
 
-   The rows between the first and the last are uncommitted variants between
-   commits 8c453b3 and 44c56d6. The second and third had the 20 um booster,
+   The second to the fourth row and the sixth are uncommitted variants between
+   commits 8c453b3 and 44c56d6. The last row comes from the row of
+   signoff/atil.toml itself (``signoff sim signoff/atil.toml gain --corner tt
+   --samples 30``), and the same samples at fast read 50.67 to 51.68 dB, a
+   mean +/- 3 sigma of 50.46 to 51.88 dB (see "Chain gain at fast over
+   mismatch samples"). The second and third had the 20 um booster,
    and the fourth the 12 um booster with 2 pF on the NB loop. The two sigmas
    of the last rows differ by less than the spread of a sigma over 30
    samples (about 13%). With commit 44c56d6 the bias cell draws 0.34 mA at tt
@@ -182,6 +187,48 @@ Matching of the chain gain
    upper end of mean +/- 3 sigma is 0.17 dB inside 52 dB. A lower mean would
    give more room, but the flatness at fast, 1.41 dB against 1.5 dB, rises as
    the gain falls (see "Flatness at the hot crossings").
+
+Stage cascode line out of saturation at 1.08 V
+   VCP was a 24u/24u copy of pg into 80 kOhm of rhigh above VCM. At ss and
+   85 C the mirror's gate drop is 0.69 V and a copy needs 0.30 V of drain,
+   but at 1.08 V VCP left it 0.18 V, so it carried 11% less than its share.
+   VCP then sat 0.183 V above VCM against 0.209 V at 1.32 V, and the stage
+   pairs kept 0.148 V of drain against their 0.136 V saturation voltage. In
+   an ac probe of the whole macro at 2 MHz (ss, bcs, 85 C, 1.08 V,
+   schematic) VCP held at its 1.32 V value gave the chain 0.36 dB more, and
+   the NB line held at its 1.32 V value another 0.39 dB. VCP now comes from a
+   20u/1u PMOS on an 80u/1u diode that an NB unit feeds, which needs 0.14 V
+   of drain and keeps 0.155 V at that corner, for 0.33 dB more there
+   (same probe, commit 0901bef against the variant without it). The branch adds 10 uA, and a pull-up holds
+   the diode's gate at VDD in power-down. idd_active reads 0.792 mA at tt and
+   idd_power_down 1.24 uA at fast (``supply`` bench, extracted core, commit
+   039c5fa). The copy and its diode at 2 um left the chain's supply
+   dependence as it was. The NB line's 1.2% is the channel-length modulation of the NB
+   loop's PMOS copy xmir5, whose drain sits at VDD less the follower's gate,
+   and a cascode on it does not fit at 1.08 V.
+
+Chain gain at fast over mismatch samples
+   With RB as 60% rppd, 20% rhigh and 20% rsil and the core units at the
+   pairs' 0.3 um (commit 0901bef), the chain gain read 51.64 dB at fast and
+   its 30 mismatch samples there 51.13 to 52.32 dB, a mean +/- 3 sigma of
+   50.86 to 52.56 dB against the 52 dB of gain_mismatch_fast in
+   records/atil_records.toml (``signoff sim signoff/atil.toml gain --corner
+   fast --samples 30``, extracted core). In ac probes of the whole macro
+   (schematic) the chain read 1.68 dB more at fast than at ss, bcs, 85 C,
+   1.08 V, so no share of rhigh met both that crossing's flatness and the
+   samples at fast. The gain follows the inversion coefficient: the pairs'
+   gm/ID falls as it rises, while the voltage that the constant-gm core sets
+   across RB rises, by less at the pairs' density. With the core units at
+   0.45 um the difference was 1.24 dB, and at 0.6 um 0.87 to 1.04 dB over the
+   RB shares tried (same probes).
+   The units are now 20u/0.6u, at twice the pairs' inversion coefficient,
+   with RB as 66% rppd, 12% rhigh and 22% rsil. The chain reads 51.08 dB at
+   fast and its samples a mean +/- 3 sigma of 50.46 to 51.88 dB (commit
+   039c5fa, same command). The core's doubled area narrows the sigma at tt
+   from 0.34 dB to 0.29 dB. The drift from 27 C to -40 C and 85 C reads
+   -0.39 and -0.28 dB at tt, against -0.41 and -0.24 dB before (gain bench
+   with ``--at temp=-40,85``, extracted core), and the startup bench
+   0.51 us at tt and fast and 0.49 us at slow.
 
 Signal chain
 ------------
@@ -437,8 +484,56 @@ Flatness at the hot crossings
    core"). The bench is now in benches/crossings.toml, so ``make crossings``
    judges it at every crossing. On commit 54bbe3a it read 1.89 dB at ss, bcs,
    85 C, 1.08 V, 1.65 dB at ff, bcs, 85 C, 1.08 V and 1.52 dB at ss, bcs,
-   85 C, 1.32 V (doc/crossings.rst, schematic). The three misses stand in
-   signoff/pending.
+   85 C, 1.32 V (doc/crossings.rst, schematic). These were the three
+   pending misses before the fix below.
+
+   The bcs passives took more gain than the estimate under "Chain gain above
+   52 dB at the ff, wcs, high-supply crossings". In an ac probe of the whole
+   macro at 2 MHz on commit 44e0786 (schematic) the chain read 48.09 dB at
+   ss, bcs, 85 C, 1.08 V and 50.52 dB with wcs passives. Each coupling lost
+   0.61 dB against 0.50 dB, from about 197 fF on a gate node against 2.7 pF
+   and 3.3 pF of coupling, and each stage gave 10.22 dB against 10.60 dB. The
+   tails ran 50.5 uA against 40.9 uA, 1.24 times apart where RB is 1.22 times
+   apart, and the larger current moved the pairs toward moderate inversion,
+   so their gm/ID fell from 22.9 /V to 22.1 /V, about 0.3 dB a stage. The
+   loads' rsil share against RB's gives about 0.08 dB a stage, so a matching
+   rsil share in RB alone would have taken a fifth of the difference. The
+   low supply took another 1.1 dB at ss, bcs, 85 C (see "Stage cascode line
+   out of saturation at 1.08 V").
+
+   The fix is in the bias cell. RB spreads more than the loads (66% rppd,
+   12% rhigh and 22% rsil, about 12.5% against the loads' 10.5%), the core
+   runs at twice the pairs' inversion coefficient (see "Chain gain at fast
+   over mismatch samples"), and VCP holds at 1.08 V. On commit 039c5fa the
+   crossings read the chain gain from 49.92 dB (ss, bcs, 85 C, 1.08 V) to
+   51.28 dB (ss, bcs, -40 C, 1.32 V), and the flatness at most 1.39 dB (ff,
+   bcs, 85 C, 1.08 V), with 1.37 dB at ss, bcs, 85 C, 1.08 V and 1.12 dB at
+   ss, bcs, 85 C, 1.32 V (``python3 -m atil.crossings --bench limiter
+   --bench gain``, schematic). On the extracted core flatness_fast_low_supply
+   reads 1.38 dB, limited_flatness 0.86, 0.56 and 1.19 dB and limited_phase
+   1.10, 0.67 and 2.00 degrees at tt, slow and fast (``signoff sim
+   signoff/atil.toml limiter``). The chain gain reads 50.83, 50.16 and
+   51.08 dB, 50.32 dB at slow and 85 C and 50.32 dB at fast and 1.08 V
+   (``signoff sim signoff/atil.toml gain``, extracted core). The attempts are
+   recorded in doc/attempts/flatness_fast_low_supply_1.rst to
+   flatness_fast_low_supply_3.rst.
+
+   The compensation rests on rhigh and rsil moving with rppd, as the kit's
+   corner models move them. rhigh alone at one end of its 25% range, with
+   rppd typical, moves RB by 3% and the chain by about 1.2 dB, which is the
+   same kind of exposure as the loads' rsil share already carries (about
+   1 dB for its own 14%).
+
+   The nominal flatness at those crossings stays above the 1.2 dB that was
+   aimed for. More rhigh in RB lowers it (1.25 dB at fast and 1.08 V in
+   attempt 2), but the chain gain at fast and 1.32 V rises with it and its
+   mismatch samples pass 52 dB. What remains is the supply. From 1.32 V to
+   1.08 V the chain loses 0.75 dB at ff, bcs, 85 C, which per stage is
+   0.055 dB from the tail current (the NB loop's PMOS copy), 0.041 dB from
+   the pair's output conductance against its cascode and 0.061 dB from the
+   cascode's output resistance, whose drain voltage falls from 0.50 V to
+   0.29 V (operating-point and ac probes of the whole macro on an uncommitted
+   variant between commits 0901bef and 039c5fa, schematic).
 
 Chain gain above 52 dB at the ff, wcs, high-supply crossings
    With the matched bias the chain gain reads 52.08 dB at ff, wcs, -40 C,
@@ -447,8 +542,9 @@ Chain gain above 52 dB at the ff, wcs, high-supply crossings
    span 48.06 to 52.16 dB, so the gain's dependence on the passives (about
    3 dB from bcs to wcs) leaves no room for its nominal centre, and the
    flatness misses at the other end (bcs, hot). Both follow from the same
-   cause, and the ways out under "Flatness at the hot crossings" address
-   both. The miss stands in signoff/pending.
+   cause, and the fix under "Flatness at the hot crossings" addresses both.
+   On commit 039c5fa the ff, wcs crossings read 50.20 to 50.98 dB
+   (``python3 -m atil.crossings --bench limiter --bench gain``, schematic).
 
    At a fixed chain gain, the ratio of the 2 mV output to the limited level
    grows only with the coupling ratio and the pairs' gm/ID (see "Negative-
@@ -456,9 +552,8 @@ Chain gain above 52 dB at the ff, wcs, high-supply crossings
    absolute temperature, so the hot crossings have the least ratio. The bcs
    passives then take about 0.3 dB of gain through the rsil share of the
    loads (rsil falls 14% where rppd falls 10%) and about 0.3 dB through the
-   coupling divider (cap_cmim 10% low against the gate-node load). No fix is
-   in the circuit. Three ways were weighed and none was built in the time
-   given to this work:
+   coupling divider (cap_cmim 10% low against the gate-node load). Three ways
+   were weighed before the cause was measured, and none of them was built:
 
    - the same rsil share in RB as in the loads, which cancels the passives'
      term of the gain but also the tilt that the loads' rsil gives against
