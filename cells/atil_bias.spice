@@ -10,20 +10,24 @@ xenip en_i en_b VDD VDD sg13_lv_pmos w=1u l=0.2u
 
 * constant-gm core
 * Every stage tail copies this current, so its mismatch moves five stage gains
-* together. The 1x side is eight 20u/0.3u units, at the stage pairs' length and
-* current density so that the pairs' gm/ID follows the core's over
-* temperature, drawn as four instances of two fingers. K = 16 and eight times
-* the area give 0.6 mV of dVT against 81 mV of nUT ln K, 0.7% of the current,
-* where one unit and K = 4 gave 1.6 mV against 42 mV. The core runs at 80 uA.
-xcore1a ng ng VSS VSS sg13_lv_nmos w=40u l=0.3u ng=2
-xcore1b ng ng VSS VSS sg13_lv_nmos w=40u l=0.3u ng=2
-xcore1c ng ng VSS VSS sg13_lv_nmos w=40u l=0.3u ng=2
-xcore1d ng ng VSS VSS sg13_lv_nmos w=40u l=0.3u ng=2
+* together. The 1x side is eight 20u/0.6u units, drawn as four instances of
+* two fingers. K = 16 and this area give about 0.4 mV of dVT against 87 mV
+* across RB, where one 0.3 um unit and K = 4 gave 1.6 mV against 42 mV. The
+* core runs at 80 uA.
+* The units run at twice the stage pairs' inversion coefficient. Where the
+* current density rises (ss, bcs passives, 85 C) the pairs' gm/ID falls, and
+* the voltage across RB of a core nearer moderate inversion rises with it,
+* which holds their product. At the pairs' 0.3 um the chain read 1.7 dB more
+* at fast than at ss, bcs, 85 C and 1.08 V, and at 0.6 um 0.9 dB more.
+xcore1a ng ng VSS VSS sg13_lv_nmos w=40u l=0.6u ng=2
+xcore1b ng ng VSS VSS sg13_lv_nmos w=40u l=0.6u ng=2
+xcore1c ng ng VSS VSS sg13_lv_nmos w=40u l=0.6u ng=2
+xcore1d ng ng VSS VSS sg13_lv_nmos w=40u l=0.6u ng=2
 * 16x side, 128 units in four instances of 32 fingers
-xcore2a casc ng rb VSS sg13_lv_nmos w=640u l=0.3u ng=32
-xcore2b casc ng rb VSS sg13_lv_nmos w=640u l=0.3u ng=32
-xcore2c casc ng rb VSS sg13_lv_nmos w=640u l=0.3u ng=32
-xcore2d casc ng rb VSS sg13_lv_nmos w=640u l=0.3u ng=32
+xcore2a casc ng rb VSS sg13_lv_nmos w=640u l=0.6u ng=32
+xcore2b casc ng rb VSS sg13_lv_nmos w=640u l=0.6u ng=32
+xcore2c casc ng rb VSS sg13_lv_nmos w=640u l=0.6u ng=32
+xcore2d casc ng rb VSS sg13_lv_nmos w=640u l=0.6u ng=32
 * The 16x side is cascoded at the drain voltage of the 1x side. Without it,
 * drain-induced barrier lowering moves the master current by about 45 %/V.
 * The cascode's gain is boosted by a device on its own 10 uA copy, which holds
@@ -46,18 +50,22 @@ xcut pg en_i cut VSS sg13_lv_nmos w=16u l=0.13u ng=2
 xmir1 cg pg VDD VDD sg13_lv_pmos w=192u l=6u ng=8
 xmir2 pg pg VDD VDD sg13_lv_pmos w=192u l=6u ng=8
 * about 1 kOhm sets 80 uA at tt and 27 C, wide for its own matching
-* A 4% share of rsil (+3100 ppm/K) lifts the cold end of the master current
-* against the hot by about 1%, which takes the chain gain's drift at -40 C
-* from -0.63 dB to about -0.4 dB at tt and slow.
-xrb rb rbs VSS rppd w=10.66u l=40.52u b=0
-xrbs rbs VSS VSS rsil w=4u l=23.7u b=0
+* RB is 66% rppd, 12% rhigh and 22% rsil, so it spreads about 12.5% over the
+* resistor corners where the stage loads spread 10.5%. At bcs the couplings
+* lose more against the gate nodes and the loads' rsil share falls further
+* than rppd, and the extra master current makes up for both. rhigh
+* (-2300 ppm/K) and rsil (+3100 ppm/K) also set the master current's tempco,
+* which the chain gain's drift from 27 C to -40 C and 85 C needs.
+xrb rb rbh VSS rppd w=10.66u l=28.83u b=0
+xrbh rbh rbs VSS rhigh w=40u l=3.67u b=0
+xrbs rbs VSS VSS rsil w=4u l=134.40u b=0
 xcpg pg VDD cap_cmim w=6u l=6u
 
 * start-up
 * The sense copy (1/4 of the 1x unit) outweighs the 0.1 to 0.2 uA pull-up as soon
 * as the core runs. The pull-up is off in power-down, so the kick never fights the clamps.
 xkickp kick en_b VDD VDD sg13_lv_pmos w=0.15u l=40u
-xsense kick ng VSS VSS sg13_lv_nmos w=5u l=0.3u
+xsense kick ng VSS VSS sg13_lv_nmos w=5u l=0.6u
 xkick pg kick VSS VSS sg13_lv_nmos w=0.5u l=1u
 xkickoff kick en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
@@ -101,10 +109,14 @@ xnbs NB NR VSS VSS sg13_lv_nmos w=1u l=2u m=8
 * loop has twelve times the gain of one, and 2 pF left 33 degrees at fast.
 xcny ny VSS cap_cmim w=73u l=73u
 
-* stage cascode line, a quarter copy into about 80 kOhm above VCM, so the
-* stage pairs keep about 0.2 V of drain at any supply. This copy may leave
-* saturation at 1.08 V; that moves VCP a little and no other line.
-xmir4 VCP pg VDD VDD sg13_lv_pmos w=24u l=24u
+* stage cascode line, 2.5 uA into about 80 kOhm above VCM, so the stage
+* pairs keep about 0.2 V of drain at any supply
+* The source is a wide PMOS on a diode of its own, fed by an NB unit. A copy
+* from pg needs 0.3 V of drain at ss and 85 C, left saturation at 1.08 V and
+* took 0.35 dB off the chain there.
+xvcpn pv NB VSS VSS sg13_lv_nmos w=4u l=2u
+xvcpd pv pv VDD VDD sg13_lv_pmos w=80u l=1u ng=4
+xmir4 VCP pv VDD VDD sg13_lv_pmos w=20u l=1u
 xrvcp VCP VCM VSS rhigh w=0.5u l=29u b=0
 xcvcp VCP VSS cap_cmim w=30u l=30u
 
@@ -134,6 +146,7 @@ xoffng ng en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xoffcg cg en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xoffcgb cgb en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xoffpg pg en_i VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xoffpv pv en_i VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xoffnb NB en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xoffny ny en_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xoffdrv drv en_i VDD VDD sg13_lv_pmos w=0.5u l=0.5u
