@@ -514,8 +514,12 @@ Flatness at the hot crossings
    1.10, 0.67 and 2.00 degrees at tt, slow and fast (``signoff sim
    signoff/atil.toml limiter``). The chain gain reads 50.83, 50.16 and
    51.08 dB, 50.32 dB at slow and 85 C and 50.32 dB at fast and 1.08 V
-   (``signoff sim signoff/atil.toml gain``, extracted core). The attempts are
-   recorded in doc/attempts/flatness_fast_low_supply_1.rst to
+   (``signoff sim signoff/atil.toml gain``, extracted core). The RSSI trim
+   now sets slope code 25 and intercept code 18 at fast (24 and 15 before)
+   and 9 and 47 at slow (9 and 48), and the trimmed error reads 0.35 to
+   1.12 dB at fast and 0.20 to 1.05 dB at slow (``signoff sim
+   signoff/atil.toml rssi_trim``, extracted core, commit 9e1a75a). The
+   attempts are recorded in doc/attempts/flatness_fast_low_supply_1.rst to
    flatness_fast_low_supply_3.rst.
 
    The compensation rests on rhigh and rsil moving with rppd, as the kit's
