@@ -33,7 +33,7 @@ xcore2d casc ng rb VSS sg13_lv_nmos w=640u l=0.6u ng=32
 * The cascode's gain is boosted by a device on its own 10 uA copy, which holds
 * the 16x drains near a gate drop whatever VDD does to the top. The booster is
 * 8 um, not a 20 um unit, so that it holds them about 25 mV higher. The 16x
-* sources sit 81 mV up on RB, and with a 20 um booster the 16x side lost drain
+* sources sit about 87 mV up on RB, and with a 20 um booster the 16x side lost drain
 * voltage when hot, which took 3% off the tails and 1.1 dB off the chain at fast.
 xcorecas1 cg cg ng VSS sg13_lv_nmos w=320u l=2u ng=8
 xcorecas2 cut cgb casc VSS sg13_lv_nmos w=320u l=2u ng=8
