@@ -1099,6 +1099,31 @@ CI over its time
    single decks of about 11 minutes, starts after the duty samples and ends
    the run alone for 5 minutes, which is not changed yet.
 
+   The cost of a simulated microsecond was measured on one trim reading of
+   rssi_trim (3 mV for 6 us, then 100 mV for 6.75 us, codes 16 and 32, tt,
+   extracted core of commit 44e0786), run alone with ngspice-45. It took
+   65.8 s of transient, 5.2 s a microsecond, in 2,977 accepted and 986
+   rejected time points and 14,154 Newton iterations, and 80% of it is
+   device evaluation. At 3 mV the step is about 6 ns (164 points a
+   microsecond); at 100 mV there are 295 points a microsecond, most of them
+   within 12 ns of the 2 MHz zero crossings, where steps fall to 0.2 to
+   0.4 ns. The fastest nodes there are stage 5's outputs and its cascode
+   sources, which slew at 0.15 to 0.21 V/ns, because each stage keeps a
+   bandwidth above 80 MHz for the phase row. The gain bench, a small signal,
+   costs 2.3 s a microsecond, which is where the budget's 2.7 s came from.
+   The same deck with the demodulator load reduced to its wire capacitance,
+   with the core's schematic in place of its extraction, or with KLU took as
+   many points. The operating point of the gain deck needs 1,610, 1,810 and
+   863 iterations of dynamic gmin stepping at tt, slow and fast (about 6 s
+   at tt), and nodesets on the bias lines (7, 50 or 189 nodes, tt values)
+   left it at 642 to 1,653 iterations. Looser integration buys time only by moving the readings. With
+   reltol 3e-5 as the reference (369.06 and 735.30 mV), reltol 1e-4 reads
+   0.36 and 0.39 mV low, reltol 3e-4 0.67 and 0.78 mV low for 1.36 times
+   fewer iterations, and trtol 14 0.57 and 0.65 mV low for 1.19 times fewer,
+   while reltol 1e-3 stops with a time step too small at IREF. Eight copies of
+   a short run side by side took 1.1 times as long as one on the idle
+   machine, so the sum of runs hardly depends on how many run at once.
+
 Open failures
 -------------
 

@@ -257,12 +257,13 @@ datasheet, which are not built yet. They stand in ``signoff/pending`` under
        53.89 dB (sigma 1.31 dB). One constant-gm core and one NB reference
        unit set every stage's tail, so the five stages move together.
      - high
-     - The constant-gm core at K = 16 with eight 20u/0.3u units on the 1x
+     - The constant-gm core at K = 16 with eight 20u/0.6u units on the 1x
        side and 128 on the 16x side, 80 uA a side, and the NB reference as
        twelve separate 4u/2u units at the tails' 10 uA each. The bias cell
-       draws 0.34 mA in place of 0.09 mA. 30 samples at tt read a sigma of
-       0.34 dB and a mean of 50.82 dB, mean +/- 3 sigma 49.81 to 51.83 dB
-       (extracted core, see design_failures.rst).
+       draws 0.35 mA in place of 0.09 mA. With the core at 0.3 um, 30 samples
+       at tt read a sigma of 0.34 dB and a mean of 50.82 dB; at 0.6 um (the
+       fix of R19) mean +/- 3 sigma reads 50.03 to 51.79 dB at tt and 50.46
+       to 51.88 dB at fast (extracted core, see design_failures.rst).
      - Row ``gain_mismatch`` in CI (30 samples at tt, mean +/- 3 sigma inside
        48 to 52 dB). In ``make records``: ``gain_mismatch_fast`` (30 samples
        at fast) and ``flatness_mismatch_fast`` (10 samples at fast).
@@ -271,13 +272,18 @@ datasheet, which are not built yet. They stand in ``signoff/pending`` under
        passes 1.5 dB. The hot, low-supply, bcs crossings read 1.80 and
        1.68 dB on the schematic, and the crossings never ran the limiter.
      - high
-     - Not fixed. The limiter bench joined ``make crossings``, and the
-       matched bias leaves the flatness at fast at 1.41 dB nominal. The hot,
-       low-supply, bcs crossings still read 1.89 and 1.65 dB (schematic), and
-       the three ways out that design_failures.rst lists (a matching rsil
-       share in RB and the loads, larger couplings or lighter gate nodes,
-       gain moved from stage 5 to stages 1 to 4) are not built. The misses
-       stand in ``signoff/pending`` with their figures.
+     - RB is 66% rppd, 12% rhigh and 22% rsil, so it spreads a little more
+       over the resistor corners than the stage loads and the master current
+       makes up for the couplings' loss at bcs, and the core's units run at
+       0.6 um, twice the pairs' inversion coefficient, so the core's voltage
+       across RB rises where the pairs' gm/ID falls. VCP comes from a PMOS on
+       its own diode, which holds at 1.08 V. The flatness at fast and 1.08 V
+       reads 1.379 dB (1.636 dB before) and at most 1.390 dB over the
+       crossings, whose chain gain spans 49.92 to 51.28 dB (limiter and gain
+       in ``atil.crossings``, schematic, commit 039c5fa). Three attempts are
+       recorded in doc/attempts/flatness_fast_low_supply_1.rst to _3.rst. The
+       1.2 dB aimed for is not reached, because the chain gain at fast must
+       stay near 51 dB for its mismatch samples.
      - The locked ``limited_flatness``; row ``flatness_fast_low_supply``
        (fast at 1.08 V) in CI; ``flatness_mismatch_fast`` in ``make
        records``; the ``limiter`` bench in ``make crossings``
@@ -288,10 +294,13 @@ datasheet, which are not built yet. They stand in ``signoff/pending`` under
        16 mV/us at its end.
      - medium
      - Every trim reading and sweep level lasts until its reading is within
-       0.5 mV of settled at slow: 6 and 6.75 us for the trim readings, 6 us
-       for the sweep levels and 9.5 us at 30 and 35 dB, where the RSSI
-       settles with a time constant of about 1.6 us at slow, -40 C and
-       1.08 V. The run cache is gone, so every judging run takes its own trim.
+       0.5 mV of settled at slow. The slow part near 0.66 V at slow, -40 C
+       and 1.08 V (a time constant of 1.66 us) came from the fine-tap
+       transmission gates in atil_rfb, drawn as single wide fingers, and
+       split into 8 um fingers they settle with 0.74 us. The levels are now
+       6.0 and 6.4 us for the trim readings and 4.9 to 5.7 us for the sweep
+       levels, from long runs at the mid and the trimmed codes. The run cache
+       is gone, so every judging run takes its own trim.
      - ``rssi_trim`` at every corner in CI; the ``rssi_long`` bench at slow
        in ``make records`` with the rows ``rssi_levels_settled`` and
        ``drift_levels_settled`` (0.6 mV).
@@ -301,8 +310,13 @@ datasheet, which are not built yet. They stand in ``signoff/pending`` under
        rows.
      - medium
      - Duty samples with 20 us of settling at tt, isum_regulation on the
-       judging runs of rssi_trim, and the long records (trimmed mismatch,
-       drift, flatness and gain over samples at fast) in ``make records``.
+       judging runs of rssi_trim, the long records (trimmed mismatch, drift,
+       flatness and gain over samples at fast) in ``make records``, and
+       shorter settled RSSI levels. Not enough: a large-signal transient of
+       the macro costs about 5.2 s of one core a simulated microsecond, about
+       twice the budget's figure, so the sum of runs stays above 8,000 s
+       (design_failures.rst, "CI over its time", and ``ci_time`` in
+       ``signoff/pending``).
      - The README's run time, with the sum of runs and the core count.
    * - R22
      - Any corner: a model whose stage gain comes from one-stage schematic
