@@ -1097,7 +1097,11 @@ CI over its time
    fixed, and the levels now give the 18 judging runs about 1,200 us (see
    "Level lengths from long runs"). The wake bench, whose three runs are
    single decks of about 11 minutes, starts after the duty samples and ends
-   the run alone for 5 minutes, which is not changed yet.
+   the run alone for 5 minutes, which is not changed yet. The `.ci/run` of
+   commit 8378e5d, with the shorter levels, passed in 59.3 minutes on 5 of
+   the 8 cores with 17,562 s of runs (rssi_trim 8,518 s), while `make
+   records` and `make crossings` ran on the other three and slowed every run
+   by about 1.2 times (the unchanged duty deck took 3,705 s against 3,075 s).
 
    The cost of a simulated microsecond was measured on one trim reading of
    rssi_trim (3 mV for 6 us, then 100 mV for 6.75 us, codes 16 and 32, tt,

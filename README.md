@@ -21,55 +21,55 @@ The successive-detection limiter follows the receiver of *A 2.4-GHz CMOS Transce
 
 The macro's rows simulate atil_core from its layout, with atil_bias, atil_tia, atil_rfb, atil_rssi and atil_top from their schematics, at the kit's tt, slow (ss, 1.08 V, -40 C, wcs) and fast (ff, 1.32 V, 85 C, bcs) corners and in fixed-seed mismatch runs. The core's netlist is Magic's extraction (`signoff extract`), reduced by atil/reduce.py: the resistor-body nodes that touch only capacitors are taken out by Kron reduction, which keeps every capacitance between the remaining nodes, parallel fingers are joined, and the rhigh segments are joined into sections of at most 200 um with their contact heads kept. On the limiter deck at tt the reduction moves the 2 mV phase by 0.06 deg and the flatness by less than 0.001 dB against Magic's own netlist (doc/design_failures.rst). signoff's table says "met on the schematic" for these rows, because every block but the core is a schematic.
 
-Unless a row says otherwise, every figure below comes from the `.ci/run` of commit 54bbe3a in a clean clone on 8 cores, which passed. Its `signoff run signoff/atil.toml` ended SIGNOFF OPEN, with only rows of signoff/pending failing, and wrote its table to build/signoff/atil/spec/table.md. The view is the extracted core with the other blocks as schematics (extracted) unless the row says schematic.
+Unless a row says otherwise, every figure below comes from the `.ci/run` of commit 8378e5d in a clean clone, which passed (see "Run time" for its cores). Its `signoff run signoff/atil.toml` ended SIGNOFF OPEN, with only rows of signoff/pending failing, and wrote its table to build/signoff/atil/spec/table.md. The view is the extracted core with the other blocks as schematics (extracted) unless the row says schematic.
 
 | row | limit | tt | slow | fast | bench | view | status |
 |---|---|---|---|---|---|---|---|
-| gain_typical | 49 to 51 dB | 50.81 dB | | | gain | extracted | met |
-| gain | 48 to 52 dB | 50.81 dB | 50.45 dB | 50.09 dB | gain | extracted | met |
-| limited_flatness, 2 to 300 mV | 1.5 dB | 0.86 dB | 0.53 dB | 1.41 dB | limiter | extracted | met |
-| limited_phase, 2 to 300 mV | 6 deg | 1.10 deg | 0.66 deg | 2.03 deg | limiter | extracted | met |
-| rssi_trimmed, 1 to 100 mV, -40 to 85 C, 1.08 and 1.32 V | 2 dB | 0.27 to 0.68 dB | 0.24 to 0.99 dB | 0.38 to 1.07 dB | rssi_trim | extracted | met |
+| gain_typical | 49 to 51 dB | 50.83 dB | | | gain | extracted | met |
+| gain | 48 to 52 dB | 50.83 dB | 50.16 dB | 51.08 dB | gain | extracted | met |
+| limited_flatness, 2 to 300 mV | 1.5 dB | 0.86 dB | 0.56 dB | 1.19 dB | limiter | extracted | met |
+| limited_phase, 2 to 300 mV | 6 deg | 1.10 deg | 0.67 deg | 2.00 deg | limiter | extracted | met |
+| rssi_trimmed, 1 to 100 mV, -40 to 85 C, 1.08 and 1.32 V | 2 dB | 0.22 to 0.65 dB | 0.17 to 1.07 dB | 0.35 to 1.12 dB | rssi_trim | extracted | met |
 | duty_cycle, 5 mV, 30 mismatch samples | 45 to 55% | 49.64 to 50.55% | | | duty | extracted | met |
-| wake_up | 10 us | 6.31 us | 7.39 us | 5.63 us | wake | extracted | met |
-| idd_active | 1.2 mA | 0.781 mA | | | supply | extracted | met |
-| idd_power_down (fast only) | 2 uA | | | 1.20 uA | supply | extracted | met |
-| rssi_stability | 45 deg | 81.0 deg | 82.8 deg | 78.5 deg | rssi_loop | schematic | met |
-| bias_startup_time | 2 us | 0.57 us | 0.54 us | 0.56 us | startup | schematic | met |
-| bias_startup_current | 1 uA | 84.4 uA | 59.5 uA | 110.0 uA | startup | schematic | met |
+| wake_up | 10 us | 6.31 us | 7.39 us | 5.62 us | wake | extracted | met |
+| idd_active | 1.2 mA | 0.792 mA | | | supply | extracted | met |
+| idd_power_down (fast only) | 2 uA | | | 1.24 uA | supply | extracted | met |
+| rssi_stability | 45 deg | 81.5 deg | 83.2 deg | 78.9 deg | rssi_loop | schematic | met |
+| bias_startup_time | 2 us | 0.51 us | 0.49 us | 0.51 us | startup | schematic | met |
+| bias_startup_current | 1 uA | 80.8 uA | 57.0 uA | 107.4 uA | startup | schematic | met |
 | model_agreement | 1 dB | | | | model | | not built, pending |
 | rssi_50db_model (stretch) | 2 dB | | | | model_trim | | not built |
 
-The startup bench drives the bias cell alone and the rssi_loop bench the RSSI amplifier alone, so their rows are on the schematic. The master current is now 80 uA a side of the constant-gm core, which the startup rows read.
+The startup bench drives the bias cell alone and the rssi_loop bench the RSSI amplifier alone, so their rows are on the schematic. The master current is 80 uA a side of the constant-gm core at tt, which the startup rows read.
 
 The configuration adds rows of its own, from the design review in doc/design_review.rst. The stage_gm_id and tap_spacing rows probe devices inside the core, which the extracted netlist renumbers, so they run on the schematic in signoff/atil_blocks.toml.
 
 | own row | limit | tt | slow | fast | bench | view | status |
 |---|---|---|---|---|---|---|---|
-| gain_mismatch, 30 samples at tt, mean +/- 3 sigma | 48 to 52 dB | 49.81 to 51.83 dB | | | gain | extracted | met |
-| gain_slow_hot (slow at 85 C) | 48 to 52 dB | | 50.54 dB | | gain | extracted | met |
-| gain_fast_low_supply (fast at 1.08 V) | 48 to 52 dB | | | 49.34 dB | gain | extracted | met |
-| flatness_fast_low_supply (fast at 1.08 V) | 1.5 dB | | | 1.64 dB | limiter | extracted | unmet, pending |
-| isum_regulation, every judging run of rssi_trimmed | 2 mV | 0.50 to 1.22 mV | 0.49 to 1.34 mV | 0.51 to 1.08 mV | rssi_trim | extracted | met |
-| slope_code | 4 to 27 | 16 | 9 | 24 | rssi_trim | extracted | met |
-| intercept_code | 8 to 55 | 33 | 48 | 15 | rssi_trim | extracted | met |
+| gain_mismatch, 30 samples at tt, mean +/- 3 sigma | 48 to 52 dB | 50.03 to 51.79 dB | | | gain | extracted | met |
+| gain_slow_hot (slow at 85 C) | 48 to 52 dB | | 50.32 dB | | gain | extracted | met |
+| gain_fast_low_supply (fast at 1.08 V) | 48 to 52 dB | | | 50.32 dB | gain | extracted | met |
+| flatness_fast_low_supply (fast at 1.08 V) | 1.5 dB | | | 1.38 dB | limiter | extracted | met |
+| isum_regulation, every judging run of rssi_trimmed | 2 mV | 0.50 to 1.21 mV | 0.49 to 1.32 mV | 0.50 to 1.10 mV | rssi_trim | extracted | met |
+| slope_code | 4 to 27 | 16 | 9 | 25 | rssi_trim | extracted | met |
+| intercept_code | 8 to 55 | 33 | 47 | 18 | rssi_trim | extracted | met |
 | isum_supply (tt only) | 0.1 uA | 0.156 uA | | | isum | extracted | unmet, out of reach, pending |
 | fast_settle_pulse | 5 us | 3.95 us | 4.73 us | 3.33 us | bias | schematic | met |
 | rssi_settle | 3.5 us | 2.47 us | 3.10 us | 1.96 us | rssi_block | schematic | met |
 | rssi_ripple | 2 mV | 1.02 mV | 0.78 mV | 1.36 mV | rssi_block | schematic | met |
-| nb_loop_margin | 45 deg | 64.6 deg | 70.9 deg | 59.2 deg | bias_loops | schematic | met |
-| boost_loop_margin | 45 deg | 75.0 deg | 86.7 deg | 76.4 deg | bias_loops | schematic | met |
-| vcm_loop_margin | 45 deg | 59.8 deg | 63.5 deg | 56.7 deg | bias_loops | schematic | met |
+| nb_loop_margin | 45 deg | 64.1 deg | 70.7 deg | 58.5 deg | bias_loops | schematic | met |
+| boost_loop_margin | 45 deg | 75.2 deg | 86.3 deg | 76.3 deg | bias_loops | schematic | met |
+| vcm_loop_margin | 45 deg | 59.6 deg | 63.5 deg | 56.5 deg | bias_loops | schematic | met |
 | stage_gm_id (tt only) | at least 22 /V | 24.5 /V | | | stage | schematic | met |
 | tap_spacing (tt only) | 1 dB | 0.22 dB | | | rssi_transfer | schematic | met |
 
-The 30 gain samples at tt read 50.14 to 51.52 dB, mean 50.82 dB and sigma 0.34 dB. On the extracted core of commit 8c453b3 the same 30 samples read 48.53 to 53.89 dB (sigma 1.31 dB), because one constant-gm core with K = 4 and one NB reference unit set every stage's tail. The bias cell now has K = 16 with eight units on the 1x side and 128 on the 16x side, and twelve separate NB reference units, at a cost of 0.25 mA (doc/design_failures.rst, "Chain gain spread by the common bias"). The active current rose from 0.53 to 0.78 mA. The bias bench prints the IREF pin's voltage: 0.60, 0.68 and 0.52 V at tt, slow and fast (schematic, probe run of `signoff sim signoff/atil.toml bias` with the bias bench as committed in 58fca4f, before that commit was made).
+The 30 gain samples at tt read a mean +/- 3 sigma of 50.03 to 51.79 dB. On the extracted core of commit 8c453b3 the same 30 samples read 48.53 to 53.89 dB (sigma 1.31 dB), because one constant-gm core with K = 4 and one NB reference unit set every stage's tail. The bias cell now has K = 16 with eight 20u/0.6u units on the 1x side and 128 on the 16x side, and twelve separate NB reference units (doc/design_failures.rst, "Chain gain spread by the common bias"). The core's units run at twice the stage pairs' inversion coefficient, and RB is 66% rppd, 12% rhigh and 22% rsil, so the chain gain no longer falls with the bcs passives and the limited output's flatness holds at the hot, low-supply crossings (doc/design_failures.rst, "Flatness at the hot crossings"). The active current is 0.79 mA. The bias bench prints the IREF pin's voltage: 0.60, 0.68 and 0.52 V at tt, slow and fast (schematic, the bias bench's runs in the same `.ci/run`).
 
-The trim readings and sweep levels of rssi_trim now last until the RSSI reads within 0.5 mV of settled at slow (6 and 6.75 us for the two trim levels, 6 us a sweep level and 9.5 us at 30 and 35 dB), and every judging run takes its own trim, because no run is kept for another. The slope and intercept codes at slow moved from 10 and 46 to 9 and 48 with the longer levels. isum_regulation is now read from the sweeps of every judging run of rssi_trimmed, in place of the drift bench.
+The trim readings and sweep levels of rssi_trim last until the RSSI reads within 0.5 mV of settled at slow: 6.0 and 6.4 us for the two trim levels and 4.9 to 5.7 us for the sweep levels, each set from the same level held 20 us at the mid and at the trimmed codes (rssi_long on the extracted core of commit 0f1336c, doc/design_failures.rst, "Level lengths from long runs"). Every judging run takes its own trim, because no run is kept for another. isum_regulation is read from the sweeps of every judging run of rssi_trimmed.
 
-The drawn core's own configuration, signoff/atil_core.toml, judges the layout on Magic's own netlist: zero DRC errors in the kit's KLayout deck, an LVS match, and the core row core_gain (48 to 52 dB on the extracted netlist) at 50.82, 50.45 and 50.11 dB at tt, slow and fast, with SIGNOFF PASS in the same `.ci/run`. signoff/atil_blocks.toml ended SIGNOFF PASS there too. The core measures 614 um by 257 um (doc/atil_core_layout.png).
+The drawn core's own configuration, signoff/atil_core.toml, judges the layout on Magic's own netlist: zero DRC errors in the kit's KLayout deck, an LVS match, and the core row core_gain (48 to 52 dB on the extracted netlist) at 50.83, 50.16 and 51.10 dB at tt, slow and fast, with SIGNOFF PASS in the same `.ci/run`. signoff/atil_blocks.toml ended SIGNOFF PASS there too. The core measures 614 um by 257 um (doc/atil_core_layout.png).
 
-Two planted faults are caught, both in the same `.ci/run`. tests/faults/stage_half_load.patch (the rppd part of one load resistor of the gain stage drawn at half its length, in the schematic and in the layout table) is caught by gain_typical, which falls to 41.22 dB on the extracted core. tests/faults/rect_small_wide.patch (the small device of each rectifier's pair b drawn at twice its width) is caught by LVS in signoff/atil_core.toml, which finds xb2 of every rectifier at W=16 against W=8. ATIL has no logic, so there is no logic fault and no OpenROAD flow.
+Two planted faults are caught, both in the same `.ci/run`. tests/faults/stage_half_load.patch (the rppd part of one load resistor of the gain stage drawn at half its length, in the schematic and in the layout table) is caught by gain_typical, which falls to 41.24 dB on the extracted core. tests/faults/rect_small_wide.patch (the small device of each rectifier's pair b drawn at twice its width) is caught by LVS in signoff/atil_core.toml, which finds xb2 of every rectifier at W=16 against W=8. ATIL has no logic, so there is no logic fault and no OpenROAD flow.
 
 ## Records
 
@@ -99,7 +99,7 @@ The open rows and parts are listed, with their reasons, in signoff/pending.
 
 The fast-settle switches release the couplings at the end of the wake-up pulse with a hard edge. Each coupling then holds the part of its signal that it carried at that instant as an offset, which decays with the coupling time constant of about 10 us. The output amplitude and the RSSI meet the wake-up row, but at 2 mV the output duty cycle reads 30 to 65% in the first 2 us after the release and is still 48 to 52% 12 us after EN rises (computed with atil.measure.duty_cycle from a probe run of the wake bench at tt on the schematic, with a plain resistor standing in for the slope-trim network). A demodulator that needs the duty cycle right after wake-up needs a release that opens the switches gradually.
 
-At slow, -40 C and 1.08 V the RSSI settles with a time constant of about 1.6 us wherever it reads near 0.66 V, against about 0.7 us elsewhere (rssi_long and rssi_trim at slow on the extracted core, doc/design_failures.rst, "Trim and sweep read before the RSSI settled"). Its cause, in the amplifier or its feedback network, was not traced. A tester that reads the RSSI there must wait about 9.5 us after a 5 dB step for a reading within 0.5 mV.
+The chain gain's independence of the passive corners rests on rhigh and rsil moving with rppd, as the kit's corner models move them. rhigh alone at one end of its range would move the chain gain by about 1.2 dB (doc/design_failures.rst, "Flatness at the hot crossings").
 
 ## Pins
 
@@ -145,17 +145,18 @@ You need the machine's tools where they lie: ngspice 45, Magic, Netgen, KLayout 
 
 ## Run time
 
-The `.ci/run` of commit 54bbe3a in a clean clone took 39.3 minutes (2,359 s) on 8 cores, with 16,605 s of runs in its three `signoff run` configurations (the sum over its 114 runs of each run's time from its first file to its last; the two planted faults' runs, about 50 s, are not in that sum). That misses both the 30 minutes and the 8,000 s aimed at. The runs were:
+The `.ci/run` of commit 8378e5d in a clean clone (empty HOME, CI=true) passed in 59.3 minutes (3,557 s) on 5 of the machine's 8 cores, pinned with taskset, while `make records` and `make crossings` ran on the other three. Its three `signoff run` configurations took 17,562 s of runs (the sum over their 114 runs of each run's time from its first file to its last; the two planted faults' runs, 68 s, are not in that sum). That misses both the 30 minutes on 8 cores and the 8,000 s aimed at, and the miss stands in signoff/pending (ci_time). The runs were:
 
 | bench | runs | sum of runs |
 |---|---|---|
-| rssi_trim | 18 | 9,256 s |
-| duty | 30 | 3,075 s |
-| wake | 3 | 1,984 s |
-| gain (30 samples at tt and the corners) | 36 | 812 s |
-| limiter | 4 | 708 s |
-| the rest (block, loop, supply, startup and core benches) | 23 | 770 s |
+| rssi_trim | 18 | 8,518 s |
+| duty | 30 | 3,705 s |
+| wake | 3 | 2,224 s |
+| limiter | 4 | 1,066 s |
+| gain (30 samples at tt and the corners) | 36 | 938 s |
+| rssi_transfer and core_gain (the block and core configurations) | 4 | 706 s |
+| the rest (block, loop, supply and startup benches) | 19 | 407 s |
 
-The machine ran slower than on the day of the `.ci/run` of commit 8c453b3 (22.7 minutes, 10,443 s of runs). The wake bench, whose deck did not change, took 1,984 s against 1,295 s, 1.53 times as long, and the gain bench at tt took 47 s in this run against 19 s with three runs side by side on the idle machine. With all eight cores busy, one run is about 2.5 times slower than with three. Scaled by the wake bench, the run would have taken about 10,900 s of runs at the speed of the earlier one. Most of it is rssi_trim, whose 18 judging runs now each take their own trim and hold every level until it settles, about 1,480 us of simulated time against about 700 us before, at 6.3 s of one core a microsecond in this run against the 2.7 s that the plan assumed. On a 2-core machine each run is less slowed by its neighbours, but the whole run must be expected to take 60 to 100 minutes there, which leaves little of CI's 120 minutes for the model's benches to come. signoff starts the runs in the order of the rows, so the wake bench, whose three runs are single decks of eight 16 us transients of about 11 minutes each, started late and ran alone for the last 5 minutes.
+The settled levels of rssi_trim now give its 18 judging runs about 1,200 us of simulated time, against about 1,480 us in the `.ci/run` of commit 54bbe3a (39.3 minutes on 8 cores, 16,605 s of runs), but the runs took about as long. The duty deck did not change and took 3,705 s against 3,075 s, so this run was about 1.2 times slower a run, with the other three cores busy beside it. A large-signal transient of the macro costs about 5.2 s of one core a simulated microsecond even on the idle machine, because ngspice resolves the 2 ns edges of stage 5's output with steps of 0.2 to 0.4 ns, and the small-signal gain bench, from which the time budget's 2.7 s came, costs 2.3 s (doc/design_failures.rst, "CI over its time"). Eight runs side by side take 1.1 times as long as one, so on 2 cores the same runs need about 17,000 s of core time, which does not fit CI's 120 minutes there.
 
 `make records` and `make crossings` run outside CI. On commit 54bbe3a, side by side on 8 cores, `make records` took 38 minutes (its spec check 2,299 s) and `make crossings` 31 minutes with 3,664 s of runs in 99 runs at two jobs. The records' sum of runs was not kept, because a later `signoff run --only lock` empties the same output folder.
