@@ -91,7 +91,7 @@ That run ended SIGNOFF FAIL, as doc/records.md shows. Besides the two drift rows
 
 rssi_trimmed_mismatch, the trimmed RSSI of 10 mismatch samples at tt judged at -40 C and 85 C, left CI for the records. Each of its samples runs its own trim and two sweeps, about 150 us of simulated time, so the row alone took about 2,600 s of runs in the `.ci/run` of commit 8c453b3, and with every reading settled and no trim shared it would cost more. CI keeps two mismatch runs instead, the duty cycle and the chain gain, each 30 samples at tt. The drift rows (gain_drift and rssi_temp_drift) moved with it. Both stand unmet after their recorded attempts, and each names its attempt records under doc/attempts/ in its out_of_reach entry, as isum_supply does in signoff/atil.toml.
 
-The crossings of process, passives, temperature and supply that the locked corners leave out run with `make crossings`, which now includes the limiter bench, and their record is doc/crossings.rst. They ran on commit 54bbe3a, on the schematic. Two benches miss, and every other block bench holds at all eleven crossings. The chain gain spans 48.06 to 52.16 dB and misses at ff, wcs, 1.32 V at both temperatures (52.08 and 52.16 dB), where it read 51.94 to 51.98 dB before the matched bias. The limiter misses its flatness at the hot bcs crossings: 1.89 dB at ss, 1.08 V, 1.65 dB at ff, 1.08 V and 1.52 dB at ss, 1.32 V. Both misses stand in signoff/pending (crossings_gain, crossings_flatness), and so does the row flatness_fast_low_supply, the one of them that a locked corner reaches.
+The crossings of process, passives, temperature and supply that the locked corners leave out run with `make crossings`, which includes the limiter bench, and their record is doc/crossings.rst. They ran on commit bf3b819 (the circuit of the `.ci/run` above), on the schematic, and every judged figure of the nine benches met its row at all eleven crossings. The chain gain spans 49.92 to 51.28 dB, against 48.06 to 52.16 dB on commit 54bbe3a, and the limited output's flatness reads at most 1.39 dB (ff, bcs, 85 C, 1.08 V), against 1.89 dB before the bias change.
 
 The open rows and parts are listed, with their reasons, in signoff/pending.
 
@@ -159,4 +159,4 @@ The `.ci/run` of commit 8378e5d in a clean clone (empty HOME, CI=true) passed in
 
 The settled levels of rssi_trim now give its 18 judging runs about 1,200 us of simulated time, against about 1,480 us in the `.ci/run` of commit 54bbe3a (39.3 minutes on 8 cores, 16,605 s of runs), but the runs took about as long. The duty deck did not change and took 3,705 s against 3,075 s, so this run was about 1.2 times slower a run, with the other three cores busy beside it. A large-signal transient of the macro costs about 5.2 s of one core a simulated microsecond even on the idle machine, because ngspice resolves the 2 ns edges of stage 5's output with steps of 0.2 to 0.4 ns, and the small-signal gain bench, from which the time budget's 2.7 s came, costs 2.3 s (doc/design_failures.rst, "CI over its time"). Eight runs side by side take 1.1 times as long as one, so on 2 cores the same runs need about 17,000 s of core time, which does not fit CI's 120 minutes there.
 
-`make records` and `make crossings` run outside CI. On commit 54bbe3a, side by side on 8 cores, `make records` took 38 minutes (its spec check 2,299 s) and `make crossings` 31 minutes with 3,664 s of runs in 99 runs at two jobs. The records' sum of runs was not kept, because a later `signoff run --only lock` empties the same output folder.
+`make records` and `make crossings` run outside CI. `make crossings` on commit bf3b819 took 42 minutes with 4,626 s of runs in 99 runs at two jobs, on three cores beside the `.ci/run` and then on all eight.
