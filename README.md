@@ -75,19 +75,19 @@ Two planted faults are caught, both in the same `.ci/run`. tests/faults/stage_ha
 
 The long records run with `make records`, a configuration of their own (records/atil_records.toml) outside signoff/, so CI never runs them. Its table is generated into doc/records.md, which names the commit and the verdict of the run that made it. A record that fails stays in the table, and its row stands in signoff/pending with its figure.
 
-`make records` ran on commit 54bbe3a (extracted core, other blocks schematic) and wrote the table below into doc/records.md.
+`make records` ran on commit 8378e5d (extracted core, other blocks schematic) and wrote the table below into doc/records.md.
 
 | record | limit | figure | where | status |
 |---|---|---|---|---|
-| rssi_levels_settled, rssi_trim's levels against 20 us levels, codes 16 and 32 | 0.6 mV | 0.45 mV | slow | met |
-| drift_levels_settled, the drift bench's levels, the same way | 0.6 mV | 0.42 mV | slow | met |
-| rssi_trimmed_mismatch, 10 samples at tt, judged at -40 and 85 C | 2 dB | 0.43 to 1.08 dB | tt | met |
-| flatness_mismatch_fast, 10 samples | 1.5 dB | 1.28 to 1.46 dB | fast | met |
-| gain_mismatch_fast, 30 samples, mean +/- 3 sigma | 48 to 52 dB | 49.30 to 50.95 dB | fast | met |
-| rssi_temp_drift, codes 16 and 32 | 0.5 dB | 0.45, 0.84 and 0.47 dB | tt, slow, fast | unmet, out of reach, pending |
-| gain_drift, -40 to 85 C | 0.2 dB | 0.41, 0.40 and 0.35 dB | tt, slow, fast | unmet, out of reach, pending |
+| rssi_levels_settled, rssi_trim's levels against 20 us levels, mid and trimmed codes | 0.6 mV | 0.51 mV | slow | met |
+| drift_levels_settled, the drift bench's levels, the same way | 0.6 mV | 0.32 mV | slow | met |
+| rssi_trimmed_mismatch, 10 samples at tt, judged at -40 and 85 C | 2 dB | 0.43 to 1.14 dB | tt | met |
+| flatness_mismatch_fast, 10 samples | 1.5 dB | 1.10 to 1.23 dB | fast | met |
+| gain_mismatch_fast, 30 samples, mean +/- 3 sigma | 48 to 52 dB | 50.46 to 51.88 dB | fast | met |
+| rssi_temp_drift, codes 16 and 32 | 0.5 dB | 0.44, 0.87 and 0.45 dB | tt, slow, fast | unmet, out of reach, pending |
+| gain_drift, -40 to 85 C | 0.2 dB | 0.39, 0.43 and 0.40 dB | tt, slow, fast | unmet, out of reach, pending |
 
-That run ended SIGNOFF FAIL, as doc/records.md shows. Besides the two drift rows, which stand in signoff/pending, it failed the pending rows of flatness_mismatch_fast and gain_mismatch_fast, which the run met and which have since been removed from signoff/pending. The run was not repeated.
+That run ended SIGNOFF OPEN, with only the two drift rows failing, both of which stand in signoff/pending. It took 16,638 s of runs in 54 runs, on three cores beside the `.ci/run` and then on all eight.
 
 rssi_trimmed_mismatch, the trimmed RSSI of 10 mismatch samples at tt judged at -40 C and 85 C, left CI for the records. Each of its samples runs its own trim and two sweeps, about 150 us of simulated time, so the row alone took about 2,600 s of runs in the `.ci/run` of commit 8c453b3, and with every reading settled and no trim shared it would cost more. CI keeps two mismatch runs instead, the duty cycle and the chain gain, each 30 samples at tt. The drift rows (gain_drift and rssi_temp_drift) moved with it. Both stand unmet after their recorded attempts, and each names its attempt records under doc/attempts/ in its out_of_reach entry, as isum_supply does in signoff/atil.toml.
 
