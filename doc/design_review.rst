@@ -262,8 +262,9 @@ datasheet, which are not built yet. They stand in ``signoff/pending`` under
        twelve separate 4u/2u units at the tails' 10 uA each. The bias cell
        draws 0.35 mA in place of 0.09 mA. With the core at 0.3 um, 30 samples
        at tt read a sigma of 0.34 dB and a mean of 50.82 dB; at 0.6 um (the
-       fix of R19) mean +/- 3 sigma reads 50.03 to 51.79 dB at tt and 50.46
-       to 51.88 dB at fast (extracted core, see design_failures.rst).
+       fix of R19) mean +/- 3 sigma reads 50.03 to 51.79 dB at tt (the
+       ``.ci/run`` of commit 8378e5d) and 50.46 to 51.88 dB at fast (``make
+       records`` on the same commit), both on the extracted core.
      - Row ``gain_mismatch`` in CI (30 samples at tt, mean +/- 3 sigma inside
        48 to 52 dB). In ``make records``: ``gain_mismatch_fast`` (30 samples
        at fast) and ``flatness_mismatch_fast`` (10 samples at fast).
@@ -297,9 +298,12 @@ datasheet, which are not built yet. They stand in ``signoff/pending`` under
        0.5 mV of settled at slow. The slow part near 0.66 V at slow, -40 C
        and 1.08 V (a time constant of 1.66 us) came from the fine-tap
        transmission gates in atil_rfb, drawn as single wide fingers, and
-       split into 8 um fingers they settle with 0.74 us. The levels are now
-       6.0 and 6.4 us for the trim readings and 4.9 to 5.7 us for the sweep
-       levels, from long runs at the mid and the trimmed codes. The run cache
+       split into 8 um fingers they settle with 0.74 us (``rssi_long`` at
+       slow, trimmed codes, extracted core, commit 0f1336c). The levels are
+       now 6.0 and 6.4 us for the trim readings and 4.9 to 5.7 us for the
+       sweep levels, from those long runs at the mid and the trimmed codes,
+       and ``make records`` on commit 8378e5d reads them within 0.51 mV of
+       20 us levels at slow. The run cache
        is gone, so every judging run takes its own trim.
      - ``rssi_trim`` at every corner in CI; the ``rssi_long`` bench at slow
        in ``make records`` with the rows ``rssi_levels_settled`` and
