@@ -53,11 +53,11 @@ on the schematic in ``signoff run signoff/atil_blocks.toml``.
        state injects about 2 uA into the power-down clamp.
      - high
      - The start-up branch is enabled only while EN is high.
-     - ``supply`` bench (power-down current of the whole macro at fast,
-       1.17 uA); ``startup`` bench from EN rising after a long power-down. No
-       bench prints the start-up branch current on its own. The ``bias`` block
-       bench prints the bias cell's power-down current (65 nA at fast in the
-       whole sign-off run), which bounds it.
+     - ``supply`` bench (VDD current in power-down at fast, 1.24 uA in the
+       ``.ci/run`` of commit 8378e5d); ``startup`` bench from EN rising after
+       a long power-down. No bench prints the start-up branch current on its
+       own. The ``bias`` block bench prints the bias cell's power-down
+       current (65 nA at fast in the whole sign-off run), which bounds it.
    * - R5
      - At fast, rhigh 25% low and 13% lower at 85 C with cap_cmim 10% low put
        the coupling corner at 59 kHz and the phase change at 6.7 to 7.7 degrees.
@@ -364,3 +364,9 @@ datasheet, which are not built yet. They stand in ``signoff/pending`` under
        by 0.5 mV.
      - The recorded 60 us run in design_failures.rst ("Wake-up read at
        16 us").
+   * - R27
+     - EN low, reference left on: the IREF pin sinks its 10 uA, which
+       ``idd_power_down`` (VDD pin) does not count.
+     - low
+     - Stated in the README.
+     - No bench reads the IREF current.

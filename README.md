@@ -33,12 +33,14 @@ Unless a row says otherwise, every figure below comes from the `.ci/run` of comm
 | duty_cycle, 5 mV, 30 mismatch samples | 45 to 55% | 49.64 to 50.55% | | | duty | extracted | met |
 | wake_up | 10 us | 6.31 us | 7.39 us | 5.62 us | wake | extracted | met |
 | idd_active | 1.2 mA | 0.792 mA | | | supply | extracted | met |
-| idd_power_down (fast only) | 2 uA | | | 1.24 uA | supply | extracted | met |
+| idd_power_down (fast only, VDD pin) | 2 uA | | | 1.24 uA | supply | extracted | met |
 | rssi_stability | 45 deg | 81.5 deg | 83.2 deg | 78.9 deg | rssi_loop | schematic | met |
 | bias_startup_time | 2 us | 0.51 us | 0.49 us | 0.51 us | startup | schematic | met |
 | bias_startup_current | 1 uA | 80.8 uA | 57.0 uA | 107.4 uA | startup | schematic | met |
 | model_agreement | 1 dB | | | | model | | not built, pending |
 | rssi_50db_model (stretch) | 2 dB | | | | model_trim | | not built |
+
+With EN low the IREF pin still sinks its 10 uA, which idd_power_down does not count. The wake-up figures are for a reference that is already on when EN rises.
 
 The startup bench drives the bias cell alone and the rssi_loop bench the RSSI amplifier alone, so their rows are on the schematic. The master current is 80 uA a side of the constant-gm core at tt, which the startup rows read.
 
@@ -110,7 +112,7 @@ The chain gain's independence of the passive corners rests on rhigh and rsil mov
 | OUTP, OUTN | output | limited signal, DC-coupled from stage 5, drives the demodulator's NMOS input pair |
 | RSSI | output | 0.25 V at 1 mV input, 12 mV/dB after trim, drives 2 pF |
 | EN | input | high enables the macro, low powers it down (CMOS level) |
-| IREF | input | 10 uA from the radio's reference, sunk to VSS through a diode-connected NMOS |
+| IREF | input | 10 uA from the radio's reference, sunk to VSS through a diode-connected NMOS, also with EN low |
 | INT0 to INT5 | input | intercept trim, 64 current-steering steps of about 3.75 mV at the RSSI |
 | SLP0 to SLP4 | input | slope trim, 32 switched-resistor steps of about 1.35% |
 
