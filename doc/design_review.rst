@@ -53,12 +53,11 @@ on the schematic in ``signoff run signoff/atil_blocks.toml``.
        state injects about 2 uA into the power-down clamp.
      - high
      - The start-up branch is enabled only while EN is high.
-     - ``supply`` bench (VDD current in power-down at fast, 1.24 uA in the
-       ``.ci/run`` of commit 8378e5d); ``startup`` bench from EN rising after
-       a long power-down. No bench prints the start-up branch current on its
-       own. The ``bias`` block bench prints the bias cell's power-down
-       current (177 nA at fast, schematic, ``.ci/run`` of commit b073bc0),
-       which bounds it.
+     - ``supply`` bench (``idd_power_down``, the VDD current in power-down
+       at fast); ``startup`` bench from EN rising after a long power-down. No
+       bench prints the start-up branch current on its own. The ``bias``
+       block bench prints the bias cell's power-down current (177 nA at
+       fast, schematic, ``.ci/run`` of commit b073bc0), which bounds it.
    * - R5
      - At fast, rhigh 25% low and 13% lower at 85 C with cap_cmim 10% low put
        the coupling corner at 59 kHz and the phase change at 6.7 to 7.7 degrees.
